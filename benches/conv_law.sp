@@ -1,0 +1,50 @@
+* rajvga converter law over the control span
+.include benches/pins.spice
+
+* leaves wired as in rajvga.spice, with probes on the master and both summing nodes
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias
+Xvi vdd 0 vc vcref ia ivi rajvga_vi
+Xcore vdd 0 ia ib ivc sab_core scd_core rajvga_core
+Xexpmir vdd 0 sab scd iexp vgexp vgexp vgcd vgcd rajvga_expmir
+Vprobe_exp iexp sab 0
+Vprobe_sab sab sab_core 0
+Vprobe_scd scd scd_core 0
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xload vdd 0 outp_i outn_i rajvga_load
+Xtmux vdd 0 tm vgexp sab outp_i outn_i outp outn tpad rajvga_tmux
+
+* quiet input at its common mode, 1 kOhm a side
+Vcm cm 0 0.75
+XRinp cm inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+Vvc vc_s 0 {vcref}
+
+.control
+set wr_singlescale
+let vref = @vvcref[dc]
+
+* the span, 21 steps of 20 mV
+let vlow = vref - 0.2
+let vhigh = vref + 0.2
+dc vvc $&vlow $&vhigh 0.02
+let x = v(vc_s) - vref
+let master = i(vprobe_exp)
+let difference = i(vprobe_sab) - i(vprobe_scd)
+wrdata conv.txt x master difference
+
+* below the span at I_C = 1.0 uA, where A's input reaches zero
+let vlow = vref - 0.5
+dc vvc $&vlow $&vhigh 0.01
+let x = v(vc_s) - vref
+let master = i(vprobe_exp)
+wrdata fold_ic10.txt x master
+
+* the same at I_C = 0.6 uA
+alter iic dc = 0.6u
+dc vvc $&vlow $&vhigh 0.01
+let x = v(vc_s) - vref
+let master = i(vprobe_exp)
+wrdata fold_ic06.txt x master
+.endc
+.end

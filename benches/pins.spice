@@ -1,0 +1,24 @@
+* rajvga bench pins
+.param vcref = 0.25
+.param icpin = 1u
+.param tmpin = 0
+
+* supply and reference currents
+Vdd vdd 0 {vdd}
+Iibias vdd ibias 1u
+Iic vdd ic {icpin}
+
+* control, 10 kOhm source each, vc_s driven by the bench
+Vvcref vcref_s 0 {vcref}
+XRvcref vcref_s vcref 0 sky130_fd_pr__res_high_po w=0.69 l=20
+XRvc vc_s vc 0 sky130_fd_pr__res_high_po w=0.69 l=20
+
+* test pin and pad, 1 kOhm each
+Vtm tm_s 0 {tmpin}
+XRtm tm_s tm 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+Vtpad tpad_s 0 0.5
+XRtpad tpad_s tpad 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+
+* next stage, 1 pF a side
+XCoutp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCoutn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

@@ -1,0 +1,35 @@
+* rajvga test pad against the I_exp master
+.include benches/pins.spice
+.param tmpin = 1.8
+
+* leaves wired as in rajvga.spice, with a probe on the master
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias
+Xvi vdd 0 vc vcref ia ivi rajvga_vi
+Xcore vdd 0 ia ib ivc sab scd rajvga_core
+Xexpmir vdd 0 sab scd iexp vgexp vgexp vgcd vgcd rajvga_expmir
+Vprobe_exp iexp sab 0
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xload vdd 0 outp_i outn_i rajvga_load
+Xtmux vdd 0 tm vgexp sab outp_i outn_i outp outn tpad rajvga_tmux
+
+* quiet input at its common mode, 1 kOhm a side
+Vcm cm 0 0.75
+XRinp cm inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+Vvc vc_s 0 {vcref}
+
+.control
+set wr_singlescale
+let vref = @vvcref[dc]
+let vlow = vref - 0.2
+let vhigh = vref + 0.2
+
+* tester holds tpad at 0.5 V through 1 kOhm
+dc vvc $&vlow $&vhigh 0.02
+let x = v(vc_s) - vref
+let master = i(vprobe_exp)
+let pad = i(vtpad)
+wrdata pad.txt x master pad
+.endc
+.end

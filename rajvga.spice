@@ -1,0 +1,21 @@
+* rajvga top cell
+.subckt rajvga vdd vss inp inn outp outn vc vcref ibias ic tm tpad
+
+* bias
+Xbias vdd vss ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias
+
+* control to current
+Xvi vdd vss vc vcref ia ivi rajvga_vi
+
+* converter and output mirror
+Xcore vdd vss ia ib ivc sab scd rajvga_core
+Xexpmir vdd vss sab scd sab vgexp vgexp vgcd vgcd rajvga_expmir
+
+* gain chain
+Xgain1 vdd vss inp inn mid_p mid_n vgexp iref1 rajvga_gain1
+Xgain2 vdd vss mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xload vdd vss outp_i outn_i rajvga_load
+
+* test mux
+Xtmux vdd vss tm vgexp sab outp_i outn_i outp outn tpad rajvga_tmux
+.ends rajvga

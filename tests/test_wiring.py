@@ -1,0 +1,101 @@
+"""The benches that open a loop or add probes wire the leaves exactly as rajvga.spice does."""
+
+import os
+import re
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+LEAVES = {"rajvga_bias", "rajvga_vi", "rajvga_core", "rajvga_expmir", "rajvga_gain1", "rajvga_gain2",
+          "rajvga_load", "rajvga_tmux"}
+PROBED_BENCHES = ["conv_law.sp", "mirror_loop.sp", "testpad.sp"]
+
+
+def logical_lines(path):
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split("$")[0].rstrip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return lines
+
+
+def leaf_pins(lines):
+    """Map each leaf instance name to its cell and its nets, and find the 0 V probe sources."""
+    instances = {}
+    probes = []
+    for line in lines:
+        if line.startswith("."):
+            continue
+        fields = line.split()
+        name = fields[0].lower()
+        if name.startswith("x") and fields[-1] in LEAVES:
+            instances[name] = (fields[-1], [net.lower() for net in fields[1:-1]])
+        elif name.startswith("v") and len(fields) >= 4 and re.fullmatch(r"(dc\s+)?0(\s+ac\s+0)?",
+                                                                      " ".join(fields[3:]).lower()):
+            probes.append((fields[1].lower(), fields[2].lower()))
+    return instances, probes
+
+
+def partition(instances, probes, aliases):
+    """Group the leaf pins by the net they sit on, with probe sources shorted."""
+    parent = {}
+
+    def find(net):
+        net = aliases.get(net, net)
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for a, b in probes:
+        parent[find(a)] = find(b)
+    groups = {}
+    for name, (cell, nets) in instances.items():
+        for pin, net in enumerate(nets):
+            groups.setdefault(find(net), set()).add((name, pin))
+    return {frozenset(group) for group in groups.values()}
+
+
+def top_wiring():
+    lines = logical_lines(os.path.join(ROOT, "rajvga.spice"))
+    instances, probes = leaf_pins(lines)
+    return instances, partition(instances, probes, {})
+
+
+@pytest.mark.parametrize("bench", PROBED_BENCHES)
+def test_bench_wires_leaves_as_top(bench):
+    print(f"comparing {bench} with rajvga.spice")
+    top_instances, top_groups = top_wiring()
+    instances, probes = leaf_pins(logical_lines(os.path.join(ROOT, "benches", bench)))
+    assert {name: cell for name, (cell, _) in instances.items()} == \
+        {name: cell for name, (cell, _) in top_instances.items()}
+    for name, (cell, nets) in instances.items():
+        assert len(nets) == len(top_instances[name][1]), f"{bench}: {name} has another pin count"
+    # the bench ground is the top cell's vss
+    assert partition(instances, probes, {"vss": "0"}) == top_groups
+
+
+def test_swapped_pins_are_caught(tmp_path):
+    text = open(os.path.join(ROOT, "benches", "conv_law.sp")).read()
+    swapped = text.replace("Xcore vdd 0 ia ib ivc", "Xcore vdd 0 ib ia ivc", 1)
+    assert swapped != text
+    path = tmp_path / "swapped.sp"
+    path.write_text(swapped)
+    _, top_groups = top_wiring()
+    instances, probes = leaf_pins(logical_lines(str(path)))
+    assert partition(instances, probes, {"vss": "0"}) != top_groups
+
+
+def test_top_holds_no_device_of_its_own():
+    for line in logical_lines(os.path.join(ROOT, "rajvga.spice")):
+        if line.startswith("."):
+            continue
+        fields = line.split()
+        assert fields[0].lower().startswith("x") and fields[-1] in LEAVES, line
