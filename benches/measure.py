@@ -183,11 +183,12 @@ def run_thd(folder):
 
 
 def run_pad(folder):
-    table = read_table(os.path.join(folder, "pad.txt"), 4)
+    table = read_table(os.path.join(folder, "pad.txt"), 5)
     check_sweep(table[:, 1])
-    master, pad = table[:, 2], table[:, 3]
-    if np.any(master <= 0):
-        raise MeasureError("master current is not positive over the span")
+    master, pad, difference = table[:, 2], table[:, 3], table[:, 4]
+    if np.any(master <= 0) or np.any(difference <= 0):
+        raise MeasureError("converter current is not positive over the span")
+    print(f"pad_diff_pct = {float(np.max(np.abs(pad / difference - 1)) * 100):.4g}")
     print(f"pad_err_pct = {float(np.max(np.abs(pad / master - 1)) * 100):.4g}")
 
 

@@ -2,12 +2,14 @@
 .include benches/pins.spice
 .param tmpin = 1.8
 
-* leaves wired as in rajvga.spice, with a probe on the master
+* leaves wired as in rajvga.spice, with probes on the master and both summing nodes
 Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias
 Xvi vdd 0 vc vcref ia ivi rajvga_vi
-Xcore vdd 0 ia ib ivc sab scd rajvga_core
+Xcore vdd 0 ia ib ivc sab_core scd_core rajvga_core
 Xexpmir vdd 0 sab scd iexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_exp iexp sab 0
+Vprobe_sab sab sab_core 0
+Vprobe_scd scd scd_core 0
 Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Xload vdd 0 outp_i outn_i rajvga_load
@@ -30,6 +32,7 @@ dc vvc $&vlow $&vhigh 0.02
 let x = v(vc_s) - vref
 let master = i(vprobe_exp)
 let pad = i(vtpad)
-wrdata pad.txt x master pad
+let difference = i(vprobe_sab) - i(vprobe_scd)
+wrdata pad.txt x master pad difference
 .endc
 .end

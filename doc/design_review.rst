@@ -37,19 +37,21 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - An NMOS transconductor pair loaded by PMOS diodes loses its VDS at ss_cold, 1.62 V and the top of the span.
      - breaks conv_span, gain_range, function at ss_cold
      - PMOS pair with vcref at 0.25 V and an NMOS mirror that subtracts the two sides.
-     - vi_sweep at ss_cold: smallest margin above VDSAT 97 mV (a tail), linearity 0.38% of full scale. At ff,
-       1.62 V and 70 C (``--corner ff_hot --at vdd=1.62``): 218 mV and 0.16%. conv_span at ss_cold 12.58 dB.
+     - vi_sweep, loaded by the bias and squarer A: at ss_cold the smallest margin above VDSAT is 97 mV (a tail)
+       and the linearity 0.28% of full scale. At ff, 1.62 V and 70 C (``--corner ff_hot --at vdd=1.62``): 218 mV
+       and 0.27%. conv_span at ss_cold 12.58 dB.
    * - R4
      - Sizing R_deg from Gm = 1/R_deg gives a = 1.36, and the law folds.
      - blocks the converter
      - Gm = 2/(R_deg + 2/gm), R_deg of 515 kOhm for a = 0.7.
-     - vi_sweep at tt: Gm 3.50 uS, a = 0.70, offset 2.1 nA.
+     - vi_sweep at tt: Gm 3.52 uS, a = 0.70, offset 7.1 nA.
    * - R5
      - The level-shift loops' follower pole, loaded by the copies' gates, sits below the crossover.
      - breaks mirror_pm
      - MIM capacitors on the summing nodes as dominant poles: 14 pF on sab, 68 pF on scd (see R12).
      - mirror_loop, Tian's probe at the bottom, middle and top of the span: worst 67.4 deg at tt, 70.1 at
-       ss_cold, 64.9 at ff_hot. A step on ic, checked for ringing, has not been run.
+       ss_cold, 64.9 at ff_hot. ic_step, ic from 1.0 to 0.6 uA and back with 1 us edges at the middle of the
+       span: I_exp overshoots by 0.18, 0.05 and 0.42% of the step, with no ringing.
    * - R6
      - The S_CD copy into sab would work at another VSD than its diode, and every error of it lands on I_exp
        magnified about ten times.

@@ -221,10 +221,11 @@ def test_pad_command_worst_in_either_order(tmp_path, monkeypatch, capsys):
     x = np.linspace(-0.2, 0.2, 3)
     master = np.array([1e-7, 2e-7, 4e-7])
     for pad in (master * np.array([1.02, 1.0, 0.99]), master * np.array([0.99, 1.0, 1.02])):
-        write_table(tmp_path / "pad.txt", [x, x, master, pad])
+        write_table(tmp_path / "pad.txt", [x, x, master, pad, master * 1.05])
         status, figures, _ = run_command("pad", tmp_path, monkeypatch, capsys)
         assert status == 0
         assert figures["pad_err_pct"] == pytest.approx(2.0, abs=1e-6)
+        assert figures["pad_diff_pct"] == pytest.approx(100 * (1 - 0.99 / 1.05), abs=1e-3)
 
 
 def test_gain_command(tmp_path, monkeypatch, capsys):
@@ -250,7 +251,7 @@ def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_short_rows_fail(tmp_path, monkeypatch, capsys):
-    (tmp_path / "pad.txt").write_text("0 -0.2 1e-7\n0 0 2e-7\n0 0.2 3e-7\n")
+    (tmp_path / "pad.txt").write_text("0 -0.2 1e-7 1e-7\n0 0 2e-7 2e-7\n0 0.2 3e-7 3e-7\n")
     status, _, error = run_command("pad", tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "columns" in error

@@ -1,0 +1,48 @@
+* rajvga I_exp after steps of ic, for ringing of the mirror loops
+
+* supply, references, control at the middle of the span
+.param vcref = 0.25
+Vdd vdd 0 {vdd}
+Iibias vdd ibias 1u
+Iic vdd ic PULSE(1u 0.6u 1m 1u 1u 2m 4m)
+Vvcref vcref_s 0 {vcref}
+XRvcref vcref_s vcref 0 sky130_fd_pr__res_high_po w=0.69 l=20
+Vvc vc_s 0 {vcref}
+XRvc vc_s vc 0 sky130_fd_pr__res_high_po w=0.69 l=20
+Vtm tm_s 0 0
+XRtm tm_s tm 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+Vtpad tpad_s 0 0.5
+XRtpad tpad_s tpad 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+Vcm cm 0 0.75
+XRinp cm inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+XCoutp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCoutn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+
+* leaves wired as in rajvga.spice, with a probe on the master
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias
+Xvi vdd 0 vc vcref ia ivi rajvga_vi
+Xcore vdd 0 ia ib ivc sab scd rajvga_core
+Xexpmir vdd 0 sab scd iexp vgexp vgexp vgcd vgcd rajvga_expmir
+Vprobe_exp iexp sab 0
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xload vdd 0 outp_i outn_i rajvga_load
+Xtmux vdd 0 tm vgexp sab outp_i outn_i outp outn tpad rajvga_tmux
+
+.control
+tran 0.2u 4m
+let iexp = i(vprobe_exp)
+
+* down step at 1 ms, up step at 3 ms; overshoot against the step's size
+meas tran before_down AVG iexp from=0.8m to=1m
+meas tran after_down AVG iexp from=2.8m to=3m
+meas tran low_peak MIN iexp from=1m to=2m
+meas tran after_up AVG iexp from=3.8m to=4m
+meas tran high_peak MAX iexp from=3m to=4m
+let step_down_overshoot_pct = 100 * (after_down - low_peak) / (before_down - after_down)
+let step_up_overshoot_pct = 100 * (high_peak - after_up) / (after_up - after_down)
+echo "step_down_overshoot_pct = $&step_down_overshoot_pct"
+echo "step_up_overshoot_pct = $&step_up_overshoot_pct"
+.endc
+.end

@@ -106,6 +106,10 @@ failed stands in `signoff/pending`. You also need Python 3 with numpy and pytest
 | `make test` | Runs `signoff run` on every configuration in `signoff/`, then pytest, then prints `signoff/pending` |
 | `make bench BENCH=name CORNER=corner` | Runs one bench at one corner (tt, ss_cold or ff_hot) |
 
+The design benches sq_law (one squarer's law and its operating points), vi_sweep (the transconductor over the
+span), gmid (the kit's gm/ID look-up) and ic_step (I_exp after steps of ic) bind no row. `signoff run` skips
+them, and you run them with `make bench`.
+
 `make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores the
 whole `signoff run` took 68 s of wall time (1 min 8 s, 8 min 23 s of CPU).
 
