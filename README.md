@@ -46,7 +46,7 @@ in normal mode. With tm high it opens them and routes a cascoded 1:1 copy of I_e
 | vdd, vss | 1.62 to 1.98 V rail |
 | inp, inn | Differential audio input, common mode 0.75 V, 1 kOhm source a side |
 | outp, outn | Differential output, 1 pF a side. The common mode falls as the gain rises, from 1.26 V at the bottom of the span to 0.82 V at the top at tt (1.11 to 0.66 V at ss_cold, 1.40 to 0.99 V at ff_hot, schematic operating point) |
-| vc | Control voltage. The control span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA |
+| vc | Control voltage. The control span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA, so the driver must reach 0.05 V |
 | vcref | Control reference, fixed at 0.25 V |
 | ibias | 1.0 uA into the pin from the chip's reference |
 | ic | I_C into the pin, 1.0 uA nominal, 0.6 uA as the second value |
@@ -111,7 +111,7 @@ span), gmid (the kit's gm/ID look-up) and ic_step (I_exp after steps of ic) bind
 them, and you run them with `make bench`.
 
 `make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores the
-whole `signoff run` took 68 s of wall time (1 min 8 s, 8 min 23 s of CPU).
+whole `signoff run signoff/rajvga.toml` took about 70 s of wall time and 9 min of CPU, and `.ci/run` 73 s.
 
 ## Layout of the project
 
