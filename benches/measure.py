@@ -25,7 +25,7 @@ def read_table(path, columns):
                 values = [float(field) for field in fields]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number row: {line.strip()!r}")
-            if len(values) < columns:
+            if len(values) != columns:
                 raise MeasureError(f"{path}:{number}: {len(values)} columns, {columns} expected")
             rows.append(values)
     if len(rows) < 3:

@@ -266,3 +266,12 @@ def test_unknown_command_and_missing_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["measure.py", "nothing"]) == 2
     assert measure.main(["measure.py", "conv"]) == 2
+
+
+def test_extra_columns_fail(tmp_path, monkeypatch, capsys):
+    # a file written without wr_singlescale carries a scale column before every vector
+    x = np.linspace(-0.2, 0.2, 21)
+    write_table(tmp_path / "gain.txt", [x * 0 + 1e3, x, x * 0 + 1e3, 60 * x])
+    status, _, error = run_command("gain", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "columns" in error
