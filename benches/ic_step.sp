@@ -1,23 +1,12 @@
 * rajvga I_exp after steps of ic, for ringing of the mirror loops
 
-* supply, references, control at the middle of the span
-.param vcref = 0.25
-Vdd vdd 0 {vdd}
-Iibias vdd ibias 1u
-Iic vdd ic PULSE(1u 0.6u 1m 1u 1u 2m 4m)
-Vvcref vcref_s 0 {vcref}
-XRvcref vcref_s vcref 0 sky130_fd_pr__res_high_po w=0.69 l=20
+* control at the middle of the span, quiet input at its common mode, ic stepping to 0.6 uA
+.include benches/pins.spice
+.param icstep = 0.6u
 Vvc vc_s 0 {vcref}
-XRvc vc_s vc 0 sky130_fd_pr__res_high_po w=0.69 l=20
-Vtm tm_s 0 0
-XRtm tm_s tm 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
-Vtpad tpad_s 0 0.5
-XRtpad tpad_s tpad 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 Vcm cm 0 0.75
 XRinp cm inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
-XCoutp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XCoutn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * leaves wired as in rajvga.spice, with a probe on the master
 Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias

@@ -1,12 +1,14 @@
 * rajvga bench pins
 .param vcref = 0.25
 .param icpin = 1u
+.param icstep = {icpin}
 .param tmpin = 0
 
 * supply and reference currents
 Vdd vdd 0 {vdd}
 Iibias vdd ibias 1u
-Iic vdd ic {icpin}
+* ic steps to icstep at 1 ms and back at 3 ms in a transient; DC analyses use icpin
+Iic vdd ic DC {icpin} PULSE({icpin} {icstep} 1m 1u 1u 2m 4m)
 
 * control, 10 kOhm source each, vc_s driven by the bench
 Vvcref vcref_s 0 {vcref}
