@@ -2,14 +2,14 @@
 .subckt rajvga vdd vss inp inn outp outn vc vcref ibias ic tm tpad
 
 * bias
-Xbias vdd vss ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias
+Xbias vdd vss ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo rajvga_bias
 
 * control to current
-Xvi vdd vss vc vcref ia ivi rajvga_vi
+Xvi vdd vss vc vcref ia ivi ilimhi ilimlo rajvga_vi
 
 * converter and output mirror
 Xcore vdd vss ia ib ivc sab scd rajvga_core
-Xexpmir vdd vss sab scd sab vgexp vgexp vgcd vgcd rajvga_expmir
+Xexpmir vdd vss sab scd sab dexp vgexp vgexp vgcd vgcd rajvga_expmir
 
 * gain chain
 Xgain1 vdd vss inp inn mid_p mid_n vgexp iref1 rajvga_gain1
@@ -17,5 +17,5 @@ Xgain2 vdd vss mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Xload vdd vss outp_i outn_i rajvga_load
 
 * test mux
-Xtmux vdd vss tm vgexp sab outp_i outn_i outp outn tpad rajvga_tmux
+Xtmux vdd vss tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 .ends rajvga

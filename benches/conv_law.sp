@@ -2,17 +2,17 @@
 .include benches/pins.spice
 
 * leaves wired as in rajvga.spice, with probes on the master and both summing nodes
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias
-Xvi vdd 0 vc vcref ia ivi rajvga_vi
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo rajvga_bias
+Xvi vdd 0 vc vcref ia ivi ilimhi ilimlo rajvga_vi
 Xcore vdd 0 ia ib ivc sab_core scd_core rajvga_core
-Xexpmir vdd 0 sab scd iexp vgexp vgexp vgcd vgcd rajvga_expmir
+Xexpmir vdd 0 sab scd iexp dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_exp iexp sab 0
 Vprobe_sab sab sab_core 0
 Vprobe_scd scd scd_core 0
 Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Xload vdd 0 outp_i outn_i rajvga_load
-Xtmux vdd 0 tm vgexp sab outp_i outn_i outp outn tpad rajvga_tmux
+Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
 * quiet input at its common mode, 1 kOhm a side
 Vcm cm 0 0.75
@@ -24,27 +24,25 @@ Vvc vc_s 0 {vcref}
 set wr_singlescale
 let vref = @vvcref[dc]
 
-* the span, 21 steps of 20 mV
+* the span at I_C = 1.0 uA, 21 steps of 20 mV
 let vlow = vref - 0.2
 let vhigh = vref + 0.2
 dc vvc $&vlow $&vhigh 0.02
 let x = v(vc_s) - vref
 let master = i(vprobe_exp)
 let difference = i(vprobe_sab) - i(vprobe_scd)
-wrdata conv.txt x master difference
+let level = v(sab) - v(scd)
+wrdata conv.txt x master difference level
 
-* below the span at I_C = 1.0 uA, where A's input reaches zero
-let vlow = vref - 0.5
-dc vvc $&vlow $&vhigh 0.01
-let x = v(vc_s) - vref
-let master = i(vprobe_exp)
-wrdata fold_ic10.txt x master
-
-* the same at I_C = 0.6 uA
+* the span at I_C = 0.6 uA, 21 steps of 12 mV
 alter iic dc = 0.6u
-dc vvc $&vlow $&vhigh 0.01
+let vlow = vref - 0.12
+let vhigh = vref + 0.12
+dc vvc $&vlow $&vhigh 0.012
 let x = v(vc_s) - vref
 let master = i(vprobe_exp)
-wrdata fold_ic06.txt x master
+let difference = i(vprobe_sab) - i(vprobe_scd)
+let level = v(sab) - v(scd)
+wrdata conv06.txt x master difference level
 .endc
 .end

@@ -62,12 +62,6 @@ def gain_law(x, gain_db):
     return float(np.max(gain_db) - np.min(gain_db)), float(np.max(np.abs(residual)))
 
 
-def fold_point(x, current):
-    """Control value at which the converter current is lowest over a sweep that reaches below the span."""
-    check_sweep(x)
-    return float(x[int(np.argmin(current))])
-
-
 def loop_gain(drive_voltage, probe_current):
     """Loop gain at one break from two injections (Middlebrook's combination of Tv and Ti).
 
@@ -139,17 +133,25 @@ def read_loop(path):
     return table[:, 0], loop_gain(table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4])
 
 
+def copy_error(master, difference):
+    """Largest abs(master/difference - 1) in %, the I_exp master against S_AB - S_CD."""
+    if np.any(difference <= 0):
+        raise MeasureError("S_AB - S_CD is not positive over the span")
+    return float(np.max(np.abs(master / difference - 1)) * 100)
+
+
 def run_conv(folder):
-    table = read_table(os.path.join(folder, "conv.txt"), 4)
-    x, master, difference = table[:, 1], table[:, 2], table[:, 3]
-    error, span = exp_conformity(x, master)
-    print(f"conv_err_pct = {error:.4g}")
-    print(f"conv_span_db = {span:.4g}")
-    print(f"conv_diff_pct = {float(np.max(np.abs(master / difference - 1)) * 100):.4g}")
-    # how far below vcref the converter current stops falling
-    for current in ("ic10", "ic06"):
-        sweep = read_table(os.path.join(folder, f"fold_{current}.txt"), 3)
-        print(f"fold_below_{current}_mv = {-fold_point(sweep[:, 1], sweep[:, 2]) * 1000:.4g}")
+    copies = []
+    for name in ("conv", "conv06"):
+        table = read_table(os.path.join(folder, f"{name}.txt"), 5)
+        x, master, difference, level = table[:, 1], table[:, 2], table[:, 3], table[:, 4]
+        error, span = exp_conformity(x, master)
+        copies.append(copy_error(master, difference))
+        print(f"{name}_err_pct = {error:.4g}")
+        print(f"{name}_span_db = {span:.4g}")
+        print(f"{name}_diff_pct = {copies[-1]:.4g}")
+        print(f"{name}_level_mv = {float(np.max(np.abs(level))) * 1000:.4g}")
+    print(f"mirror_err_pct = {max(copies):.4g}")
 
 
 def run_gain(folder):
@@ -157,6 +159,26 @@ def run_gain(folder):
     span, linearity = gain_law(table[:, 1], table[:, 2])
     print(f"gain_range_db = {span:.4g}")
     print(f"gain_lin_db = {linearity:.4g}")
+
+
+def largest_fall(control, gain_db):
+    """Largest fall of the gain below its running maximum as the control rises, in dB (0 for a monotonic law)."""
+    check_sweep(control)
+    return float(np.max(np.maximum.accumulate(gain_db) - gain_db))
+
+
+def run_rail(folder):
+    falls = []
+    for name in ("rail10", "rail06"):
+        table = read_table(os.path.join(folder, f"{name}.txt"), 3)
+        control, gain_db = table[:, 1], table[:, 2]
+        if control[0] > 0.01 or len(control) < 30:
+            raise MeasureError(f"{name}: the sweep does not cover the rail from 0 V")
+        falls.append(largest_fall(control, gain_db))
+        print(f"{name}_fall_db = {falls[-1]:.4g}")
+        print(f"{name}_low_db = {float(np.min(gain_db)):.4g}")
+        print(f"{name}_high_db = {float(np.max(gain_db)):.4g}")
+    print(f"rail_fall_db = {max(falls):.4g}")
 
 
 def run_loop(folder):
@@ -182,17 +204,85 @@ def run_thd(folder):
     print(f"thd_db = {total:.4g}")
 
 
+THD_LOW_POINTS = ("bottom", "middle")
+THD_LOW_LEVEL_MVPP = 200
+
+
+def run_thd_low(folder):
+    worst = None
+    for point in THD_LOW_POINTS:
+        table = read_table(os.path.join(folder, f"thd_{point}.txt"), 2)
+        amplitudes = harmonics(table[:, 0], table[:, 1], 1e3)
+        total, second, third = distortion_db(amplitudes)
+        level = 2 * amplitudes[0] * 1000
+
+        # a level far from the one asked means the bench set its input wrong
+        if abs(level / THD_LOW_LEVEL_MVPP - 1) > 0.1:
+            raise MeasureError(f"thd_{point}.txt: {level:.4g} mVpp out, {THD_LOW_LEVEL_MVPP} mVpp asked")
+        print(f"thd_{point}_out_mvpp = {level:.4g}")
+        print(f"thd_{point}_hd2_db = {second:.4g}")
+        print(f"thd_{point}_hd3_db = {third:.4g}")
+        print(f"thd_{point}_db = {total:.4g}")
+        worst = total if worst is None else max(worst, total)
+    print(f"thd_low_db = {worst:.4g}")
+
+
+PAD_LEVELS = (0.0, 0.5, 1.0)
+
+
+def pad_sweeps(level):
+    """Rows of each tester level in PAD_LEVELS; every row must belong to one, and every level must be there."""
+    groups = []
+    matched = np.zeros(len(level), dtype=bool)
+    for target in PAD_LEVELS:
+        rows = np.abs(level - target) < 1e-3
+        if np.count_nonzero(rows) < 3:
+            raise MeasureError(f"no sweep of the span with tpad at {target} V")
+        groups.append((target, rows))
+        matched |= rows
+    if not np.all(matched):
+        stray = level[~matched][0]
+        raise MeasureError(f"tpad at {stray:.4g} V is not one of the tester's levels")
+    return groups
+
+
 def run_pad(folder):
-    table = read_table(os.path.join(folder, "pad.txt"), 5)
-    check_sweep(table[:, 1])
-    master, pad, difference = table[:, 2], table[:, 3], table[:, 4]
+    # columns: scale, vc - vcref, tpad, master, pad, S_AB - S_CD, cascode gate, supply, sab
+    table = read_table(os.path.join(folder, "pad.txt"), 9)
+    x, level = table[:, 1], table[:, 2]
+    master, pad, difference = table[:, 3], table[:, 4], table[:, 5]
+    gate, supply, summing = table[:, 6], table[:, 7], table[:, 8]
     if np.any(master <= 0) or np.any(difference <= 0):
         raise MeasureError("converter current is not positive over the span")
+    error = np.abs(pad / master - 1) * 100
+    clearance = np.minimum(gate, supply - gate)
+
+    # worst of each tester level, then of all
+    for target, rows in pad_sweeps(level):
+        check_sweep(x[rows])
+        name = f"{round(target * 1000)}mv"
+        print(f"pad_err_{name}_pct = {float(np.max(error[rows])):.4g}")
+        print(f"vcg_clear_{name}_v = {float(np.min(clearance[rows])):.4g}")
     print(f"pad_diff_pct = {float(np.max(np.abs(pad / difference - 1)) * 100):.4g}")
-    print(f"pad_err_pct = {float(np.max(np.abs(pad / master - 1)) * 100):.4g}")
+    print(f"pad_err_pct = {float(np.max(error)):.4g}")
+
+    # cascode gate against both rails, and the master's drain that the copy must reach
+    print(f"vcg_min_v = {float(np.min(gate)):.4g}")
+    print(f"vcg_max_v = {float(np.max(gate)):.4g}")
+    print(f"vcg_clear_v = {float(np.min(clearance)):.4g}")
+    print(f"sab_min_v = {float(np.min(summing)):.4g}")
 
 
-COMMANDS = {"conv": run_conv, "gain": run_gain, "loop": run_loop, "thd": run_thd, "pad": run_pad}
+def run_core(folder):
+    # columns: x, I(sab), I(scd)
+    table = read_table(os.path.join(folder, "core.txt"), 3)
+    error, span = exp_conformity(table[:, 0], table[:, 1] - table[:, 2])
+    print(f"conv_err_pct = {error:.4g}")
+    print(f"conv_span_db = {span:.4g}")
+
+
+COMMANDS = {"conv": run_conv, "gain": run_gain, "loop": run_loop, "thd": run_thd, "thd_low": run_thd_low, "pad": run_pad,
+            "core": run_core, "rail": run_rail}
 
 
 def main(argv):

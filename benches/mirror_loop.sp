@@ -2,10 +2,10 @@
 .include benches/pins.spice
 
 * leaves wired as in rajvga.spice, each loop broken between follower and master gate
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgab_drive vgcd_drive rajvga_bias
-Xvi vdd 0 vc vcref ia ivi rajvga_vi
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgab_drive vgcd_drive ilimhi ilimlo rajvga_bias
+Xvi vdd 0 vc vcref ia ivi ilimhi ilimlo rajvga_vi
 Xcore vdd 0 ia ib ivc sab scd rajvga_core
-Xexpmir vdd 0 sab scd sab vgab_drive vgexp vgcd_drive vgcd_master rajvga_expmir
+Xexpmir vdd 0 sab scd sab dexp vgab_drive vgexp vgcd_drive vgcd_master rajvga_expmir
 Vloop_ab vgab_drive vgexp DC 0 AC 0
 Iloop_ab 0 vgexp DC 0 AC 0
 Vloop_cd vgcd_drive vgcd_master DC 0 AC 0
@@ -13,7 +13,7 @@ Iloop_cd 0 vgcd_master DC 0 AC 0
 Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Xload vdd 0 outp_i outn_i rajvga_load
-Xtmux vdd 0 tm vgexp sab outp_i outn_i outp outn tpad rajvga_tmux
+Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
 * quiet input at its common mode, 1 kOhm a side
 Vcm cm 0 0.75

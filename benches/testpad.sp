@@ -3,17 +3,17 @@
 .param tmpin = 1.8
 
 * leaves wired as in rajvga.spice, with probes on the master and both summing nodes
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd rajvga_bias
-Xvi vdd 0 vc vcref ia ivi rajvga_vi
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo rajvga_bias
+Xvi vdd 0 vc vcref ia ivi ilimhi ilimlo rajvga_vi
 Xcore vdd 0 ia ib ivc sab_core scd_core rajvga_core
-Xexpmir vdd 0 sab scd iexp vgexp vgexp vgcd vgcd rajvga_expmir
+Xexpmir vdd 0 sab scd iexp dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_exp iexp sab 0
 Vprobe_sab sab sab_core 0
 Vprobe_scd scd scd_core 0
 Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Xload vdd 0 outp_i outn_i rajvga_load
-Xtmux vdd 0 tm vgexp sab outp_i outn_i outp outn tpad rajvga_tmux
+Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
 * quiet input at its common mode, 1 kOhm a side
 Vcm cm 0 0.75
@@ -27,12 +27,16 @@ let vref = @vvcref[dc]
 let vlow = vref - 0.2
 let vhigh = vref + 0.2
 
-* tester holds tpad at 0.5 V through 1 kOhm
-dc vvc $&vlow $&vhigh 0.02
+* sweep the span with the tester at 0, 0.5 and 1.0 V through 1 kOhm
+dc vvc $&vlow $&vhigh 0.02 vtpad 0 1.0 0.5
 let x = v(vc_s) - vref
+let level = v(tpad_s)
 let master = i(vprobe_exp)
 let pad = i(vtpad)
 let difference = i(vprobe_sab) - i(vprobe_scd)
-wrdata pad.txt x master pad difference
+let gate = v(vcg)
+let supply = v(vdd)
+let summing = v(sab)
+wrdata pad.txt x level master pad difference gate supply summing
 .endc
 .end

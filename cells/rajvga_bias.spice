@@ -1,5 +1,5 @@
 * rajvga bias distribution
-.subckt rajvga_bias vdd vss ibias ic ia ib ivc ivi iref1 iref2 ifab ifcd
+.subckt rajvga_bias vdd vss ibias ic ia ib ivc ivi iref1 iref2 ifab ifcd ilimhi ilimlo
 
 * ibias reference, 0.5 uA NMOS units
 XNB1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA/sq, moderate inversion, VDSAT near 0.15 V
@@ -12,9 +12,11 @@ XNP2 pref ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=
 * transconductor bias, 0.5 uA out of ivi
 XNV1 ivi ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gain2 reference, 1 uA out of iref2
+* gain2 reference, 2 uA out of iref2
 XNR1 iref2 ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNR2 iref2 ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGN1 iref2 ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGN2 iref2 ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * follower sinks, 2 uA for sab and 4 uA for scd, whose follower drives about 40 pF
 XNFA1 ifab ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,12 +45,27 @@ XPV2 ivc pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8
 XPV3 ivc pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPV4 ivc pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gain1 reference, 1 uA into iref1
+* gain1 reference, 4 uA into iref1
 XPG1 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPG2 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPG3 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPG4 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPG5 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR1 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR2 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR3 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR4 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR5 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR6 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR7 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR8 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR9 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR10 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR11 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR12 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR13 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR14 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGR15 iref1 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * I_C reference, 0.5 uA NMOS units at I_C = 1 uA
 XNC1 ic ic vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,6 +86,23 @@ XPA2 ia pic vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.5
 XPA3 ia pic vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPA4 ia pic vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPA5 ia pic vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* window centre, 0.05 I_C more into squarer A
+* Four units in series give a quarter unit. The law is asymmetric, so the window sits a little above x = 0.
+XPA6 ia pic pa_1 vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPA7 pa_1 pic pa_2 vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPA8 pa_2 pic pa_3 vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPA9 pa_3 pic vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* control current limits, 0.125 I_C out of ilimhi and 0.105 I_C out of ilimlo
+XNH1 ilimhi ic nh_1 vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units in series, a quarter unit
+XNH2 nh_1 ic nh_2 vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNH3 nh_2 ic nh_3 vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNH4 nh_3 ic vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNL1 ilimlo ic nl_1 vss sky130_fd_pr__nfet_01v8 W=3.36 L=8 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ four in series at W=3.36, 0.105 I_C
+XNL2 nl_1 ic nl_2 vss sky130_fd_pr__nfet_01v8 W=3.36 L=8 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XNL3 nl_2 ic nl_3 vss sky130_fd_pr__nfet_01v8 W=3.36 L=8 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XNL4 nl_3 ic vss vss sky130_fd_pr__nfet_01v8 W=3.36 L=8 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
 * squarer B input, 0.8 I_C, set on the measured law
 XPB1 ib pic vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

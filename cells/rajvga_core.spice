@@ -43,11 +43,4 @@ XDD1 xd xd dd_1 vss sky130_fd_pr__nfet_01v8_lvt W=14 L=14 nf=1 ad=4.06 as=4.06 p
 XDD2 dd_1 xd vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XDC1 scd xd dc_1 vss sky130_fd_pr__nfet_01v8_lvt W=14 L=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XDC2 dc_1 xd vss vss sky130_fd_pr__nfet_01v8_lvt W=14 L=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-
-* estimated wire loads
-Cw_ivc ivc vss 20f
-Cw_ina ina vss 10f
-Cw_inb inb vss 10f
-Cw_sab sab vss 30f
-Cw_scd scd vss 30f
 .ends rajvga_core

@@ -1,36 +1,42 @@
 * rajvga converter output mirror
-.subckt rajvga_expmir vdd vss sab scd iexp vgab_drive vgexp vgcd_drive vgcd_master
+.subckt rajvga_expmir vdd vss sab scd iexp dexp vgab_drive vgexp vgcd_drive vgcd_master
 
 * I_exp master, three W=20 L=20 units, weak inversion
-XPE1 iexp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1,200 um2 for the pad copy's match; 4 units in a copy give 4/3 I_exp
-XPE2 iexp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPE3 iexp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPE1 dexp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1,200 um2 for the pad copy's match; 4 units in a copy give 4/3 I_exp
+XPE2 dexp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPE3 dexp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* S_CD master, 3 strings of 3 units, W/L 1 at 3.2 uA
-XPM11 scd vgcd_master pm1_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ strong inversion keeps sigma(I)/I low; 3600 um2
-XPM12 pm1_1 vgcd_master pm1_2 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM13 pm1_2 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM21 scd vgcd_master pm2_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM22 pm2_1 vgcd_master pm2_2 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM23 pm2_2 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM31 scd vgcd_master pm3_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM32 pm3_1 vgcd_master pm3_2 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPM33 pm3_2 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* S_CD master, 3 strings of 2 units, W/L 1.5 at 3.2 uA
+XPM11 cdm vgcd_master pm1_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ strong inversion keeps sigma(I)/I low; 2400 um2
+XPM12 pm1_1 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM21 cdm vgcd_master pm2_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM22 pm2_1 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM31 cdm vgcd_master pm3_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM32 pm3_1 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* S_CD copy into sab, same 3 by 3 array
-XPC11 sab vgcd_master pc1_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC12 pc1_1 vgcd_master pc1_2 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC13 pc1_2 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC21 sab vgcd_master pc2_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC22 pc2_1 vgcd_master pc2_2 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC23 pc2_2 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC31 sab vgcd_master pc3_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC32 pc3_1 vgcd_master pc3_2 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC33 pc3_2 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* S_CD copy into sab, same 3 by 2 array
+XPC11 cdc vgcd_master pc1_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPC12 pc1_1 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPC21 cdc vgcd_master pc2_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPC22 pc2_1 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPC31 cdc vgcd_master pc3_1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPC32 pc3_1 vgcd_master vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* cascodes of the S_CD master and its copy
+* Their gates sit on the master gate and their bodies on their sources (own n-wells). At W/L 20 each
+* runs at about 0.1 V of overdrive, so both arrays keep the same VSD whatever sab does as I_exp moves.
+XPKM scd vgcd_master cdm cdm sky130_fd_pr__pfet_01v8 W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPKC sab vgcd_master cdc cdc sky130_fd_pr__pfet_01v8 W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* cascode of the I_exp master
+* The master's drain then sits 0.33 to 0.45 V below vdd, above sab, so the pad copy can match it with the
+* tester's pad at 1.0 V and a 1.62 V supply. At the bottom of the span at ff, 70 C this cascode has only
+* about 30 mV and works as a resistor, which the pad loop does not mind because it reads dexp itself.
+XPKE iexp vgcd_master dexp dexp sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 20 as the S_CD cascodes, short for a high pole at dexp
 
 * level-shift followers, biased by sinks in rajvga_bias
-XFA vdd sab vgab_drive vss sky130_fd_pr__nfet_01v8_lvt W=64 L=4 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ lvt in weak inversion, the lowest VGS to keep sab off the rail at ff_hot
-XFC vdd scd vgcd_drive vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt at 8 uA/sq: scd level with sab, so the S_CD copy sees its master's VSD
+XFA vdd sab vgab_drive vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ wide lvt in weak inversion: sab low enough that the S_CD copy and its cascode both saturate
+XFC vdd scd vgcd_drive vss sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sized so scd sits within 0.1 V of sab over the span, room for the master's cascode
 
 * dominant poles on the summing nodes
 XCAB sab vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=8 $ 14 pF against about 25 pF of copy gates on vgexp
@@ -39,4 +45,7 @@ XCCD scd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=38 $ 68 pF: the scd follower
 * estimated wire loads
 Cw_vgexp vgexp vss 50f
 Cw_vgcd vgcd_master vss 50f
+Cw_cdm cdm vss 20f
+Cw_cdc cdc vss 20f
+Cw_dexp dexp vss 10f
 .ends rajvga_expmir

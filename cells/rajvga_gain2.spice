@@ -1,41 +1,95 @@
 * rajvga gain cell 2
 .subckt rajvga_gain2 vdd vss inp inn outp outn vgexp iref2
 
-* reference and input tail
-XPR iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPT tail iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* reference and split input tails, 1 uA each
+XPR1 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPR2 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPR3 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPR4 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT11 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ split, so the degeneration drops no DC and the tails keep their VSD at ss_cold
+XPT12 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT21 sn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT22 sn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair
-XP1 dp inp tail vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ 0.01 uA/sq keeps VSG low for the tail
-XP2 dn inn tail vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XP11 dp inp sp vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ low VSG leaves the tails their VSD at 0.5 V in
+XP12 dp inp sp vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XP13 dp inp sp vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XP14 dp inp sp vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XP21 dn inn sn vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XP22 dn inn sn vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XP23 dn inn sn vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XP24 dn inn sn vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
 
-* diodes on vss
-XN1 dp dp vss vss sky130_fd_pr__nfet_01v8 W=30 L=3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ IC below 0.1 at 0.5 uA, 90 um2 for flicker
-XN2 dn dn vss vss sky130_fd_pr__nfet_01v8 W=30 L=3 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* source degeneration
+XRS sp sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ I_ref R_S/2 = 0.3 V of linear input
 
-* output pair
-XQ1 outp dp com vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116 as=116 pd=800.6 ps=800.6 $ lvt sits 150 mV below the diodes, so the tail keeps its VDS
-XQ2 outn dn com vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116 as=116 pd=800.6 ps=800.6
+* diodes on a shifted source
+* They match the output pair's device and current density near mid-span, so the pair copies their large-signal
+* law and not only its slope. The shared source resistor carries no signal and gives the tail its VDS.
+XN11 dp dp ds vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58 $ 1.25 nA/um as the output pair near mid-span, 800 um2 for flicker
+XN12 dp dp ds vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XN21 dn dn ds vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XN22 dn dn ds vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XRV ds vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 90 kOhm at 2.25 uA, 0.2 V
 
-* half copy of I_exp
-XE1 ex vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XE2 ex vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output pair, 2 I_exp a side
+XQP1 op dp com vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58 $ as the diodes; their source shift gives the tail its VDS
+XQP2 op dp com vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XQN1 on dn com vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XQN2 on dn com vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
 
-* output tail, twice the half copy
-XK ex ex ks vss sky130_fd_pr__nfet_01v8 W=80 L=8 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ weak inversion, VDSAT near 0.1 V
-XT1 com ex vss vss sky130_fd_pr__nfet_01v8 W=80 L=8 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XT2 com ex vss vss sky130_fd_pr__nfet_01v8 W=80 L=8 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* cascodes
+XCP outp vbn op vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58 $ hold the output pair's VDS against its output conductance
+XCN outn vbn on vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
 
-* master degeneration
-* Degenerate the master so the tail grows slightly faster than I_exp. This cancels the
-* output pairs' falling gm/ID and output conductance, which compress the gain at the top.
-XRK ks vss vss sky130_fd_pr__res_high_po w=0.35 l=26
+* cascode bias, 0.25 uA
+XBP vbn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBN vbn vbn ds vss sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA/sq of regular VT puts vbn 0.5 V above the diodes
+
+* tail master, I_exp/3
+XE ex vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XK ex ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, VDSAT near 0.1 V
+
+* output tail, 4 I_exp
+XT1 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT2 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT3 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT4 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT5 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT6 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT7 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT8 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT9 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT10 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT11 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XT12 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* output sources, 2 I_exp a side
+* Each source feeds its side's share of the tail, so the loads carry signal only and the output common mode
+* stays at the load's divider whatever the gain.
+XCP1 outp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP2 outp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP3 outp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP4 outp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP5 outp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCP6 outp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN1 outn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN2 outn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN3 outn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN4 outn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN5 outn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCN6 outn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * estimated wire
-Cw_tail tail vss 5f
+Cw_sp sp vss 5f
+Cw_sn sn vss 5f
+Cw_ds ds vss 5f
 Cw_dp dp vss 5f
 Cw_dn dn vss 5f
 Cw_com com vss 5f
+Cw_op op vss 5f
+Cw_on on vss 5f
+Cw_vbn vbn vss 5f
 Cw_ex ex vss 5f
-Cw_ks ks vss 2f
 .ends rajvga_gain2

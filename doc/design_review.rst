@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand.
-A second reading of the plan later added R11 and R12. Each row gives the failing case, its severity, the fix, and
+A second reading of the plan later added R11 and R12. A review of the first cut, which ran the benches at the
+crossings of the specification's ranges and at the edges of its use, added R13 to R21. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
 schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``signoff run signoff/rajvga.toml``.
 
@@ -76,23 +77,25 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - The planted fault cancel_swapped leaves a short span that still fits an exponential, so a fault aimed at
        conv_err would not be caught.
      - breaks the fault check
-     - The fault is to be aimed at spec:conv_span.
-     - Not run yet: the fault is planted with the drawn core.
+     - The fault is aimed at spec:conv_span, and its patch joins squarer C's output to sab in the schematic core
+       and in the layout script, so the simulated netlist changes whichever view is read.
+     - ``signoff run signoff/rajvga.toml`` (extracted core): cancel_swapped caught by conv_span, 2.04 to 2.88 dB
+       over the five corners.
    * - R10
      - At I_C = 0.6 uA over the fixed 0.2 V span, squarer A's input goes below zero and the curve folds.
      - blocks the two-I_C curve
-     - The span scales with I_C (0.12 V at 0.6 uA), G is fixed by ibias, and the test program is to take its step
-       from I_C and reject a curve that is not monotonic.
-     - conv_law's sweep at I_C = 0.6 uA finds the fold 170 mV below vcref at tt (160 mV at ff_hot), outside the
-       0.12 V span. The two-I_C curve and the test program's rejection case have not been run yet.
+     - The span scales with I_C (0.12 V at 0.6 uA), G is fixed by ibias, and the limits of the control current
+       (R15) scale with I_C. The test program is to take its step from I_C and reject a curve that is not
+       monotonic.
+     - gain_rail at 0.6 uA from vc = 0 V to vdd finds no fall at the five corners. The two-I_C curve and the test
+       program's rejection case have not been run yet.
    * - R11
      - Below the span the converter's input goes negative, its square grows, and the gain rises again as vc falls.
        An AGC that lowers vc on a loud input would then run vc to the rail.
      - breaks the AGC loop
-     - The AGC must clamp vc - vcref at -0.25 V x I_C/1 uA, as the port table states. The project's rows
-       fold_ic10 and fold_ic06 hold the fold beyond that clamp.
-     - conv_law sweeps vc from 0.5 V below vcref: the fold lies 290, 300 and 270 mV below vcref at I_C = 1.0 uA
-       and 170, 180 and 160 mV at 0.6 uA (tt, ss_cold, ff_hot).
+     - First a clamp on vc - vcref in the port table with rows on the fold. Replaced by the limits of the control
+       current in rajvga_vi (R15), so no clamp is needed and the fold rows are gone.
+     - gain_rail at the five corners, see R15.
    * - R12
      - The scd follower drives the S_CD master and copy gates, tens of pF once they are sized for matching, with
        a node capacitor chosen for 3 pF.
@@ -101,3 +104,87 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
        runs at 4 uA, and scd carries 68 pF.
      - A mirror_loop run on stand-in copies, with 43 pF on scd and a 2 uA follower, gave 50 to 56 deg. With the
        fix the worst loop has 67.4, 70.1 and 64.9 deg at tt, ss_cold and ff_hot.
+   * - R13
+     - The converter's input scale a = Gm x 0.2 V / I_C follows 1/R of res_high_po, which reads 81.8 to 121.2 kOhm
+       over the resistor crossings, so a runs from about 0.58 to 0.86 at fixed I_C. conv_err was 6.35% at ss,
+       1.62 V, 0 C with res low, and conv_span 11.06 dB at ff, 1.98 V, 70 C with res high.
+     - breaks conv_err at a crossing
+     - Both crossings are corners of the project's configuration (ss_cold_rlow, ff_hot_rhigh), so every row holds
+       at five corners in CI. The window is re-centred with 0.05 I_C more into squarer A. The aim of 5% and
+       11.5 dB was not reached after three values of c and a scan of the B input and G, and stands in
+       ``signoff/pending``.
+     - ``signoff run signoff/rajvga.toml`` (extracted core): conv_err at most 5.22% (ss_cold_rlow), conv_span at
+       least 11.20 dB (ff_hot_rhigh). The crossing corners outside CI are in the crossings table of the README.
+   * - R14
+     - THD under mismatch at fs, 1.62 V, 70 C reached -39.9 dB, because gain2's undegenerated input took about
+       16 mV peak at the top of the span.
+     - breaks thd_mc away from tt
+     - Source-degenerated input pairs in both Gilbert cells (R16). A project row holds THD under mismatch at
+       ss_cold_rlow, the worst CI corner for it.
+     - thd_mc, 10 samples at tt: worst -71.4 dB. thd_mc_rlow, 10 samples at ss_cold_rlow: worst -70.0 dB. The
+       10-sample run at the worst crossing is in the README.
+   * - R15
+     - Above the span I_exp grew without limit until gain2's output pair left saturation, and the gain collapsed
+       (28.1 dB at +0.31 V, -17.5 dB at +0.35 V at ss_cold). An AGC that raises vc in silence would lock at
+       minimum gain.
+     - breaks the AGC loop
+     - rajvga_vi limits I_i near +1.05 I_C and -I_C. Slices of the pair compare I_i with shares of I_C from
+       rajvga_bias, and the excess is fed back to the output.
+     - The project's row rail_monotonic (gain_rail, vc from 0 V to vdd in 50 mV steps at I_C = 1.0 and 0.6 uA):
+       the largest fall is 4.1e-6 dB over the five corners.
+   * - R16
+     - The clean output fell with the gain, because each cell's linear input was a few tens of mV: 200 mVpp asked
+       at the bottom of the span gave 69 mVpp at -10.9 dB THD at tt.
+     - breaks the AGC's regulated output at low gain
+     - Both cells' input pairs are degenerated with res_high_po (linear input about I_ref R_S, 0.2 V in gain1 and
+       0.3 V in gain2), and the diodes match the output pairs' device and current density.
+     - The project's rows thd_bottom and thd_middle (thd_low bench, 200 mVpp out): worst -45.3 dB and -69.8 dB,
+       both at ss_cold_rlow.
+   * - R17
+     - At I_C = 0.6 uA the I_exp master departed from S_AB - S_CD by up to +27.6% at the bottom of the span at
+       ff_hot, because the S_CD copy worked at another VSD than its master.
+     - breaks the second I_C and the two-I_C curve
+     - Cascodes with their gates on the S_CD master's gate hold the master and its copy at the same VSD whatever
+       sab does.
+     - The project's row mirror_copy (conv_law at 1.0 uA over +-0.20 V and 0.6 uA over +-0.12 V): at most 1.62%
+       (ff_hot). Under mismatch the copy's error is magnified on I_exp: two samples of conv_law at ss_cold_rlow
+       (``--samples 2``) gave 4.4% at 1.0 uA and 11.2% at 0.6 uA in one of them. No row holds this.
+   * - R18
+     - The pad loop railed at the slow, cold corners (vcg at 55 mV at ss_cold), so it did not regulate.
+     - degrades pad_err margin
+     - The pad cascode is pfet_01v8_lvt. With the copy's drain held at sab, a pad at 1.0 V sat above sab at 1.62 V
+       and the loop still railed, so the I_exp master got a cascode of its own and the loop now holds the copy at
+       the master's drain, 0.33 to 0.45 V below vdd.
+     - testpad at tpad 0, 0.5 and 1.0 V: vcg at least 0.49 V from either rail at the five corners, pad_err at most
+       0.074%. pad_err_mc worst 0.67%.
+   * - R19
+     - gain2's tail-mirror master was degenerated by 26 kOhm, so gain2's tail grew faster than I_exp, and the
+       correction moved with R and U_T.
+     - degrades model_err and gain_lin at the crossings
+     - The degenerated master is gone. Both cells' tails are plain copies from vgexp, and the cells carry no
+       expansion. The gain-cells note gives each cell's law for the model.
+     - gain_law: gain_lin at most 0.97 dB over the five corners (ss_cold_rlow).
+   * - R20
+     - The gain at the bottom of the span was -4.1 dB at tt, and the output common mode moved from 1.26 to 0.82 V
+       over the span.
+     - degrades use
+     - R_int, R_out and the references set the bottom of the span near 0 dB. DC paths of the tails' size keep the
+       output pairs' bias out of the loads.
+     - chain_tran: 1.29 dB at the bottom of the span at tt (2.01, 0.14, -1.59 and 3.99 dB at ss_cold, ff_hot,
+       ss_cold_rlow and ff_hot_rhigh). The output common mode stays within 0.06 V over the span at every corner,
+       as the port table gives.
+   * - R21
+     - The test mux's pad-cascode loop is a feedback amplifier with no stability run.
+     - breaks the specification's stability rule
+     - The pad_loop bench breaks the loop between vcg_drive and vcg, tm high, at the bottom, middle and top of the
+       span and tpad of 0, 0.5 and 1.0 V. The locked row pad_pm holds it.
+     - pad_pm: worst 72.2 deg (ff_hot) over the five corners.
+   * - S1
+     - Found sound by the same review: one operating point at power-up with 1 us to 1 ms ramps and tm low, high or
+       floating; tm switching; tpad at 0 and 1.0 V; 100 mVpp in at maximum gain; I_exp settling after a vc step;
+       the mirror loops at 0.6 uA.
+     - none
+     - None needed. The power-up case is kept as the project's rows powerup_normal and powerup_test.
+     - powerup (10 us ramp, tm low and high): every loop within 0.063 mV of its operating point 1 ms later at the
+       five corners, settled within 88 us, idle supply current 38.1 to 40.0 uA. The other cases were not rerun on
+       this design.

@@ -4,6 +4,10 @@ set -u
 cd "$(dirname "$0")/.."
 status=0
 
+# draw the layouts that the analog configurations read
+echo "== make gds"
+make gds || status=1
+
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue;; esac
     echo "== signoff run $config"

@@ -9,8 +9,9 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CELLS = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
 KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
-       "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
-MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"}
+       "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
+MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+       "sky130_fd_pr__pfet_01v8_lvt"}
 
 
 def instances(path):
@@ -47,7 +48,7 @@ def test_leaf_uses_kit_devices_with_junctions(path):
         if model in MOS:
             for key in ("ad", "as", "pd", "ps"):
                 assert float(parameters.get(key, 0)) > 0, f"{name}: no {key}"
-        if model == "sky130_fd_pr__nfet_01v8_lvt":
+        if model.endswith("_lvt"):
             assert float(parameters["l"]) <= 20, f"{name}: lvt segment longer than 20 um"
         if model in MOS:
             assert "m" not in parameters and "mult" not in parameters, f"{name}: repeat the instance instead of m="

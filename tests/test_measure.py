@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import measure
+from figures import run_measure
 
 
 def write_table(path, columns):
@@ -16,14 +17,7 @@ def write_table(path, columns):
 
 
 def run_command(command, folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = measure.main(["measure.py", command])
-    output = capsys.readouterr()
-    figures = {}
-    for line in output.out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, output.err
+    return run_measure(command, folder, monkeypatch, capsys)
 
 
 # exponential conformity
@@ -87,14 +81,37 @@ def test_gain_range_picks_extremes_in_either_order():
     assert span_rising == span_falling == pytest.approx(22.0)
 
 
-# fold point
+# gain over the rail
 
-def test_fold_point_both_orders():
-    x = np.linspace(-0.5, 0.2, 71)
-    current = (x + 0.3) ** 2 + 0.01
-    assert measure.fold_point(x, current) == pytest.approx(-0.3, abs=0.006)
-    monotonic = np.exp(x)
-    assert measure.fold_point(x, monotonic) == pytest.approx(-0.5)
+def test_monotonic_gain_has_no_fall():
+    control = np.linspace(0, 1.8, 37)
+    assert measure.largest_fall(control, 20 * np.tanh(control - 0.3)) == 0.0
+
+
+def test_fall_below_running_maximum_both_orders():
+    control = np.linspace(0, 1.8, 37)
+    gain = np.linspace(-20, 30, 37)
+    first = gain.copy()
+    first[10] -= 1.0
+    first[30] -= 3.0
+    second = gain.copy()
+    second[10] -= 3.0
+    second[30] -= 1.0
+    step = gain[1] - gain[0]
+    assert measure.largest_fall(control, first) == pytest.approx(3.0 - step)
+    assert measure.largest_fall(control, second) == pytest.approx(3.0 - step)
+
+
+def test_gain_that_collapses_at_the_top_of_the_rail():
+    control = np.linspace(0, 1.8, 37)
+    gain = np.where(control < 0.6, 40 * control, 24 - 40 * (control - 0.6))
+    assert measure.largest_fall(control, gain) == pytest.approx(48.0)
+
+
+def test_rail_refuses_a_falling_control():
+    control = np.linspace(1.8, 0, 37)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_fall(control, control)
 
 
 # loop gain and phase margin
@@ -204,28 +221,65 @@ def test_uneven_sampling_fails():
 def test_conv_command_prints_figures(tmp_path, monkeypatch, capsys):
     x = np.linspace(-0.2, 0.2, 21)
     master = 1e-7 * np.exp(x * 7)
-    write_table(tmp_path / "conv.txt", [x, x, master, master * 1.01])
-    wide = np.linspace(-0.5, 0.2, 71)
-    write_table(tmp_path / "fold_ic10.txt", [wide, wide, (wide + 0.29) ** 2])
-    write_table(tmp_path / "fold_ic06.txt", [wide, wide, (wide + 0.17) ** 2])
+    write_table(tmp_path / "conv.txt", [x, x, master, master * 1.01, x * 0 + 0.02])
+    x06 = np.linspace(-0.12, 0.12, 21)
+    master06 = 5e-8 * np.exp(x06 * 10)
+    write_table(tmp_path / "conv06.txt", [x06, x06, master06, master06 / 1.03, -0.05 + x06])
     status, figures, _ = run_command("conv", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["conv_err_pct"] < 1e-6
     assert figures["conv_span_db"] == pytest.approx(20 * math.log10(math.exp(2.8)), abs=1e-3)
     assert figures["conv_diff_pct"] == pytest.approx(100 / 101, abs=1e-3)
-    assert figures["fold_below_ic10_mv"] == pytest.approx(290, abs=0.5)
-    assert figures["fold_below_ic06_mv"] == pytest.approx(170, abs=0.5)
+    assert figures["conv_level_mv"] == pytest.approx(20.0)
+    assert figures["conv06_span_db"] == pytest.approx(20 * math.log10(math.exp(2.4)), abs=0.01)
+    assert figures["conv06_diff_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["conv06_level_mv"] == pytest.approx(170.0)
+    assert figures["mirror_err_pct"] == pytest.approx(3.0, abs=1e-6)
 
 
-def test_pad_command_worst_in_either_order(tmp_path, monkeypatch, capsys):
-    x = np.linspace(-0.2, 0.2, 3)
-    master = np.array([1e-7, 2e-7, 4e-7])
-    for pad in (master * np.array([1.02, 1.0, 0.99]), master * np.array([0.99, 1.0, 1.02])):
-        write_table(tmp_path / "pad.txt", [x, x, master, pad, master * 1.05])
-        status, figures, _ = run_command("pad", tmp_path, monkeypatch, capsys)
+def test_conv_command_picks_the_worse_copy_in_both_orders(tmp_path, monkeypatch, capsys):
+    x = np.linspace(-0.2, 0.2, 21)
+    master = 1e-7 * np.exp(x * 7)
+    for high, low in (("conv", "conv06"), ("conv06", "conv")):
+        write_table(tmp_path / f"{high}.txt", [x, x, master, master / 1.05, x * 0])
+        write_table(tmp_path / f"{low}.txt", [x, x, master, master / 1.01, x * 0])
+        status, figures, _ = run_command("conv", tmp_path, monkeypatch, capsys)
         assert status == 0
-        assert figures["pad_err_pct"] == pytest.approx(2.0, abs=1e-6)
-        assert figures["pad_diff_pct"] == pytest.approx(100 * (1 - 0.99 / 1.05), abs=1e-3)
+        assert figures["mirror_err_pct"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_conv_command_refuses_a_negative_difference(tmp_path, monkeypatch, capsys):
+    x = np.linspace(-0.2, 0.2, 21)
+    master = 1e-7 * np.exp(x * 7)
+    write_table(tmp_path / "conv.txt", [x, x, master, -master, x * 0])
+    write_table(tmp_path / "conv06.txt", [x, x, master, master, x * 0])
+    status, _, error = run_command("conv", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "not positive" in error
+
+
+def test_rail_command(tmp_path, monkeypatch, capsys):
+    control = np.arange(0, 1.8 + 1e-9, 0.05)
+    rising = 30 * np.tanh(3 * (control - 0.25))
+    dipped = rising.copy()
+    dipped[-5:] -= 2.0
+    write_table(tmp_path / "rail10.txt", [control, control, rising])
+    write_table(tmp_path / "rail06.txt", [control, control, dipped])
+    status, figures, _ = run_command("rail", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["rail10_fall_db"] == 0.0
+    assert figures["rail06_fall_db"] == pytest.approx(2.0 - (rising[-5] - rising[-6]), abs=1e-3)
+    assert figures["rail_fall_db"] == figures["rail06_fall_db"]
+    assert figures["rail10_low_db"] == pytest.approx(rising[0], abs=0.01)
+
+
+def test_rail_command_refuses_a_short_sweep(tmp_path, monkeypatch, capsys):
+    control = np.arange(0.5, 1.8 + 1e-9, 0.05)
+    write_table(tmp_path / "rail10.txt", [control, control, control])
+    write_table(tmp_path / "rail06.txt", [control, control, control])
+    status, _, error = run_command("rail", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "does not cover the rail" in error
 
 
 def test_gain_command(tmp_path, monkeypatch, capsys):

@@ -1,9 +1,9 @@
 # rajvga
 
 rajvga is a dB-linear variable-gain amplifier for the automatic gain control of a hearing-instrument chip on
-SKY130. It gives more than 20 dB of gain range, linear in decibels, in about 60 uW on a 1.62 to 1.98 V rail
-between 0 and 70 C. Every block is transistors from the kit's nfet_01v8, nfet_01v8_lvt and pfet_01v8, with
-res_high_po resistors and cap_mim_m3_1 capacitors.
+SKY130. It gives more than 20 dB of gain range, linear in decibels, in about 84 uW on a 1.62 to 1.98 V rail
+between 0 and 70 C. Every block is transistors from the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
+pfet_01v8_lvt, with res_high_po resistors and cap_mim_m3_1 capacitors.
 
 The exponential comes from MOS square law in saturation, after "Current-mode pseudo-exponential circuit with
 tunable input range" (C.-C. Chang and S.-I. Liu, Electronics Letters, 2000, eqns. 3 to 5). Four Bult-Wallinga
@@ -21,32 +21,41 @@ cells square that current ratio again, so the gain in dB is twice the converter'
 ## How it works
 
 rajvga_vi turns vc - vcref into I_i = Gm (vc - vcref) with a source-degenerated PMOS pair, Gm = 3.5 uS at tt.
-Squarer A of rajvga_core takes I_C + I_i and squarer B takes 0.8 I_C, and they sum on sab. Squarers C and D
+Squarer A of rajvga_core takes 1.05 I_C + I_i and squarer B takes 0.8 I_C, and they sum on sab. Squarers C and D
 take no input and sum on scd, where they carry the DC term 2G. G is 1.6 uA, set by a replica stack that
-rajvga_bias feeds with 0.8 uA from ibias, so G stays fixed when I_C moves. The squarers' upper devices are
-sized K/1.5 against the lower ones, which cancels most of their body effect, and the B input and window were set
-on the law that sq_law and conv_law measure rather than on the ideal parabola.
+rajvga_bias feeds from ibias, so G stays fixed when I_C moves. The squarers' upper devices are sized K/1.5
+against the lower ones, which cancels most of their body effect. The B input and the window centre (0.05 I_C
+more into squarer A) were set on the measured law at the five corners, because the window's half-width follows
+1/R of res_high_po and runs from about 0.6 to 0.84 over the resistor corners.
+
+rajvga_vi also limits its own output near +I_C and -I_C. Twelfth slices of each side of the pair compare I_i with
+shares of I_C from rajvga_bias and feed the excess back, so the gain never falls as vc rises, nor rises as vc
+falls, anywhere from 0 V to vdd, and the AGC needs no clamp on vc.
 
 rajvga_expmir holds sab and scd about 0.4 to 0.6 V below the rail with two level-shifted PMOS masters. An lvt
-source follower from each summing node drives its master's gate. The S_CD master copies 2G into sab, and the
-I_exp master supplies the rest, I_exp = S_AB - S_CD, which runs from about 0.17 uA to 0.75 uA over the span at
-tt. Its gate line vgexp feeds the output tails of both Gilbert cells (4/3 of I_exp each) and the pad copy. The
-MIM capacitors on sab (14 pF) and scd (68 pF) set each loop's dominant pole against the gate load that its
-follower drives.
+source follower from each summing node drives its master's gate. The S_CD master copies 2G into sab through a
+cascode that holds the copy at its master's VSD, and the I_exp master supplies the rest, I_exp = S_AB - S_CD,
+through a cascode of its own. I_exp runs from about 0.16 uA to 0.72 uA over the span at tt. Its gate line vgexp
+feeds the output tails of both Gilbert cells and the pad copy. MIM capacitors on sab (14 pF) and scd (68 pF) set
+each loop's dominant pole.
 
-Each Gilbert cell is a weak-inversion input pair with a reference tail of 1 uA, diode loads, and an output pair
-whose tail copies I_exp, so its voltage gain is A = I_exp R/(2 n U_T). gain1 drives 120 kOhm interstage loads,
-and gain2 drives the 450 kOhm loads of rajvga_load. rajvga_tmux passes the outputs through transmission gates
-in normal mode. With tm high it opens them and routes a cascoded 1:1 copy of I_exp to tpad.
+Each Gilbert cell is a source-degenerated input pair with a reference tail, diodes in weak inversion, and an
+output pair of the diodes' device and current density whose tail copies I_exp. Its voltage gain is
+(I_tail/I_ref) R_L/(I_ref R_S + b), where b = I_ref/gm of the input devices, so the gain follows I_exp/I_ref
+with ratios of like devices and a linear input range of about I_ref R_S. gain1 drives 300 kOhm interstage loads,
+and gain2 drives the 640 kOhm loads of rajvga_load. DC sinks (gain1) and sources (gain2) of the tail's size take
+the output pairs' bias out of the loads, so the output common mode stays put over the span. rajvga_tmux passes
+the outputs through transmission gates in normal mode. With tm high it opens them and routes a cascoded 1:1 copy
+of I_exp to tpad. A small loop holds the copy's drain at the I_exp master's drain.
 
 ## Ports
 
 | port | function |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V rail |
-| inp, inn | Differential audio input, common mode 0.75 V, 1 kOhm source a side |
-| outp, outn | Differential output, 1 pF a side. The common mode falls as the gain rises, from 1.26 V at the bottom of the span to 0.82 V at the top at tt (1.11 to 0.66 V at ss_cold, 1.40 to 0.99 V at ff_hot, schematic operating point) |
-| vc | Control voltage. The control span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA, so the driver must reach 0.05 V |
+| inp, inn | Differential audio input, common mode 0.6 to 0.75 V, 1 kOhm source a side |
+| outp, outn | Differential output, 1 pF a side. The common mode over the span is 0.90 to 0.93 V at tt, 0.82 to 0.86 V at ss_cold, 0.98 to 1.00 V at ff_hot, 0.82 to 0.88 V at ss_cold_rlow and 0.97 to 0.98 V at ff_hot_rhigh (schematic operating point, extracted core) |
+| vc | Control voltage, anywhere from 0 V to vdd. The control span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA. Beyond the span the control current is limited near +-I_C, and the gain keeps moving in the same direction, more slowly |
 | vcref | Control reference, fixed at 0.25 V |
 | ibias | 1.0 uA into the pin from the chip's reference |
 | ic | I_C into the pin, 1.0 uA nominal, 0.6 uA as the second value |
@@ -54,64 +63,129 @@ in normal mode. With tm high it opens them and routes a cascoded 1:1 copy of I_e
 | tpad | Sources the copy of I_exp in test mode, held at 0 to 1.0 V by the tester |
 
 vcref was set at 0.25 V from vi_sweep at ss_cold and 1.62 V, where the tails then keep 97 mV above VDSAT over
-the span. At 0.30 V the tails' margin falls to about 59 mV and the transconductor's linearity to 1.2%.
-
-The AGC must clamp vc - vcref at -0.25 V x I_C/1 uA or above. Further down, squarer A's input I_C + I_i reaches
-zero, the converter folds, and the gain rises again as vc falls. The project's rows fold_ic10 and fold_ic06 hold
-the fold beyond that clamp at every corner.
+the span. At 1.0 V of input common mode and ss_cold, gain1's input pair runs out of VDS, which `signoff/pending`
+lists.
 
 ## Results
 
-All figures come from `signoff run signoff/rajvga.toml`, which simulates the schematic netlists (no layout is
-drawn yet). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V,
-70 C, res and cap low). The mismatch rows are 10 fixed-seed samples at tt.
+All figures come from `signoff run signoff/rajvga.toml`. rajvga_core is simulated from its extracted layout
+(capacitance only) in every bench, and the other blocks from their schematics. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low), and the two resistor
+crossings ss_cold_rlow (ss, 1.62 V, 0 C, res and cap low) and ff_hot_rhigh (ff, 1.98 V, 70 C, res and cap high).
+The mismatch rows are 10 fixed-seed samples at tt, and thd_mc_rlow 10 samples at ss_cold_rlow.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | status |
+|---|---|---|---|---|---|---|---|
+| function_tt, function: chain_tran range (dB) | at least 20 | 24.25 | 22.97 | 26.02 | 27.82 | 20.99 | met |
+| conv_span, extracted core (dB) | at least 11 | 13.08 | 12.54 | 13.82 | 15.13 | 11.20 | met |
+| conv_err, extracted core (%) | at most 6 | 4.29 | 3.81 | 4.59 | 5.22 | 3.22 | met |
+| gain_range (dB) | at least 20 | 24.25 | 22.97 | 26.02 | 27.82 | 20.99 | met |
+| gain_lin (dB) | at most 1.2 | 0.80 | 0.69 | 0.85 | 0.97 | 0.59 | met |
+| power (uW), tt only | at most 90 | 84.1 | | | | | met |
+| noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 18.8 | 19.7 | 18.1 | 15.2 | 23.3 | met |
+| thd (dB) | at most -40 | -89.8 | -96.4 | -88.0 | -88.3 | -91.9 | met |
+| pad_err (%) | at most 3 | 0.047 | 0.024 | 0.074 | 0.025 | 0.070 | met |
+| mirror_pm (deg) | at least 60 | 72.8 | 74.9 | 70.4 | 68.8 | 76.0 | met |
+| pad_pm (deg) | at least 60 | 72.7 | 73.5 | 72.2 | 73.3 | 72.5 | met |
+| conv_err_mc, worst of 10 (%) | at most 6 | 5.00 | | | | | met |
+| gain_lin_mc, worst of 10 (dB) | at most 1.2 | 0.86 | | | | | met |
+| thd_mc, worst of 10 (dB) | at most -40 | -71.4 | | | | | met |
+| pad_err_mc, worst of 10 (%) | at most 3 | 0.67 | | | | | met |
+| gain_range_24, stretch (dB) | at least 24 | 24.25 | 22.97 | 26.02 | 27.82 | 20.99 | missed at ss_cold and ff_hot_rhigh |
+| thd_50, stretch (dB) | at most -50 | -89.8 | -96.4 | -88.0 | -88.3 | -91.9 | met |
+| model_err, model_range | | | | | | | not built yet |
+| mirror_copy, project's own (%) | at most 2 | 0.50 | 0.33 | 1.62 | 0.41 | 1.14 | met |
+| rail_monotonic, project's own (dB) | at most 0.05 | 2.0e-6 | 3.2e-6 | 4.1e-6 | 6.3e-7 | 3.2e-6 | met |
+| thd_bottom, project's own (dB) | at most -40 | -54.9 | -58.9 | -50.4 | -45.3 | -62.7 | met |
+| thd_middle, project's own (dB) | at most -40 | -75.1 | -80.1 | -72.1 | -69.8 | -79.7 | met |
+| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 | | | | -70.0 | | met |
+| powerup_normal, project's own (mV) | at most 1 | 0.0018 | 0.0004 | 0.063 | 0.0002 | 0.015 | met |
+| powerup_test, project's own (mV) | at most 1 | 0.0014 | 0.0002 | 0.062 | 0.00001 | 0.015 | met |
+
+mirror_copy is the I_exp master against S_AB - S_CD, worst of I_C = 1.0 uA over +-0.20 V and 0.6 uA over
++-0.12 V. rail_monotonic is the largest fall of the gain as vc rises from 0 V to vdd at both values of I_C.
+thd_bottom and thd_middle are 200 mVpp out at the bottom and middle of the span. The powerup rows are the
+largest distance of the loops' nodes from their operating point 1 ms after a 10 us supply ramp, with tm low
+and high. The same runs give an idle supply current of 38.1 to 40.0 uA.
+
+The absolute gain moves with the resistor corner and, through the input pairs' gm, a little with temperature.
+From chain_tran in the same run, it is 1.3, 14.3 and 25.5 dB at the bottom, middle and top of the span at tt,
+2.0, 14.3 and 25.0 dB at ss_cold, 0.1, 13.9 and 26.2 dB at ff_hot, -1.6, 13.0 and 26.2 dB at ss_cold_rlow,
+and 4.0, 15.2 and 25.0 dB at ff_hot_rhigh.
+
+`signoff run signoff/rajvga_core.toml` judges the drawn core alone: zero DRC errors, an LVS match, and the core's
+own row core_conv_err on the extracted netlist.
+
+### Crossings
+
+The crossings of the specification's ranges are run outside CI, with the corners of
+`benches/crossings/crossings.toml`: ss_hot (ss, 1.62 V, 70 C, res and cap high), ff_lowv_hot (ff, 1.62 V, 70 C),
+ff_cold (ff, 1.98 V, 0 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot_rlow (fs, 1.62 V, 70 C, res and cap low). The
+table comes from `signoff sim benches/crossings/crossings.toml conv_law gain_law thd thd_low noise testpad
+mirror_loop pad_loop gain_rail powerup --corner ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 0`,
+with the extracted core and the other blocks from their schematics.
+
+| figure | ss_hot | ff_lowv_hot | ff_cold | sf_cold | fs_hot_rlow |
 |---|---|---|---|---|---|
-| function_tt, function: chain_tran range (dB) | at least 20 | 25.85 | 24.81 | 27.03 | met |
-| conv_span (dB) | at least 11 | 13.03 | 12.58 | 13.56 | met on the schematic core |
-| conv_err (%) | at most 6 | 3.53 | 3.11 | 3.89 | met on the schematic core |
-| gain_range (dB) | at least 20 | 25.86 | 24.83 | 27.04 | met |
-| gain_lin (dB) | at most 1.2 | 0.55 | 0.49 | 0.74 | met |
-| power (uW), tt only | at most 90 | 60.0 | | | met |
-| noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 12.1 | 11.5 | 13.6 | met |
-| thd (dB) | at most -40 | -49.0 | -50.7 | -46.9 | met |
-| pad_err (%) | at most 3 | 0.010 | 0.27 | 0.035 | met |
-| mirror_pm (deg) | at least 60 | 67.4 | 70.1 | 64.9 | met |
-| conv_err_mc, worst of 10 (%) | at most 6 | 3.63 | | | met |
-| gain_lin_mc, worst of 10 (dB) | at most 1.2 | 0.64 | | | met |
-| thd_mc, worst of 10 (dB) | at most -40 | -41.5 | | | met |
-| pad_err_mc, worst of 10 (%) | at most 3 | 0.54 | | | met |
-| gain_range_24, stretch (dB) | at least 24 | 25.86 | 24.83 | 27.04 | met |
-| thd_50, stretch (dB) | at most -50 | -49.0 | -50.7 | -46.9 | missed |
-| model_err, model_range | | | | | not built yet |
-| fold_ic10, project's own (mV below vcref) | at least 250 | 290 | 300 | 270 | met |
-| fold_ic06, project's own (mV below vcref) | at least 150 | 170 | 180 | 160 | met |
+| conv_span (dB) | 11.90 | 12.45 | 12.93 | 13.52 | 14.15 |
+| conv_err (%) | 3.56 | 3.87 | 4.27 | 4.15 | 4.74 |
+| mirror_copy (%) | 0.88 | 0.73 | 0.37 | 0.28 | 3.54 (missed) |
+| gain_range (dB) | 22.41 | 23.48 | 23.54 | 24.80 | 26.66 |
+| gain_lin (dB) | 0.66 | 0.72 | 0.78 | 0.76 | 0.88 |
+| noise (uVrms) | 22.1 | 20.9 | 18.4 | 18.2 | 17.6 |
+| thd (dB) | -86.7 | -87.1 | -90.8 | -93.5 | -86.0 |
+| thd_bottom (dB) | -58.3 | -55.8 | -57.5 | -53.5 | -48.0 |
+| thd_middle (dB) | -75.5 | -74.5 | -77.0 | -75.4 | -70.4 |
+| pad_err (%) | 0.030 | 0.048 | 0.070 | 0.024 | 0.098 |
+| vcg clear of the rails (V) | 0.68 | 0.50 | 0.58 | 0.73 | 0.43 |
+| mirror_pm (deg) | 76.2 | 74.1 | 72.1 | 72.7 | 70.5 |
+| pad_pm (deg) | 72.5 | 72.8 | 72.5 | 75.7 | 73.5 |
+| rail_monotonic (dB) | 4e-07 | 8e-05 | 8e-07 | 0.009 | 7e-07 |
+| powerup_normal (mV) | 0.0071 | 0.016 | 0.00089 | 0.00027 | 0.076 |
+| powerup_test (mV) | 0.0067 | 0.015 | 0.00052 | 0.00036 | 0.089 |
 
-The absolute gain moves with 1/U_T and with the resistor corner. From `make bench BENCH=chain_tran CORNER=...`
-on the schematic, it is -4.1, 9.1 and 21.7 dB at the bottom, middle and top of the span at tt, -2.1, 10.6 and
-22.7 dB at ss_cold, and -7.2, 6.3 and 19.9 dB at ff_hot.
+mirror_copy misses its 2% at fs_hot_rlow, at the bottom of the span at 0.6 uA, and stands in `signoff/pending`.
+
+### Mismatch at the worst corners
+
+Each mismatch figure was also run once with 10 fixed-seed samples at the corner where its nominal figure, or an
+earlier mismatch run, was worst. These runs are outside CI, with the extracted core and the other blocks from
+their schematics.
+
+| figure | corner | command | worst of 10 | limit |
+|---|---|---|---|---|
+| thd (dB) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml thd --corner fs_hot_rlow --samples 10` | -71.4 (sample 8) | -40 |
+| gain_lin (dB) | ss_cold_rlow | `signoff sim signoff/rajvga.toml gain_law --corner ss_cold_rlow --samples 10` | 1.42 (sample 2), 1.21 (sample 9) | 1.2 |
+| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow --samples 10` | 0.65 (sample 9) | 3 |
+| pad_err (%) | sf_cold | `signoff sim benches/crossings/crossings.toml testpad --corner sf_cold --samples 10` | 0.70 (sample 6) | 3 |
+
+gain_lin misses 1.2 dB under mismatch at ss_cold_rlow in two of the ten samples. There the lower limit of the
+control current has its knee at the bottom of the span, and the mismatch of its slices moves the knee into the
+span. The locked row gain_lin_mc binds at tt only, where the worst of 10 samples is 0.86 dB, and the case stands
+in `signoff/pending`.
 
 What is not built yet, and every unmet item, stands in `signoff/pending`, which the test command prints.
 
 ## Using it
 
-You need the sign-off command `signoff` on the PATH, with ngspice and the SKY130 kit under `$PDK_ROOT`. It
-judges the design: its last line SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`. You also need Python 3 with numpy and pytest (`requirements.txt`).
+You need the sign-off command `signoff` on the PATH, with ngspice, Magic, netgen and KLayout, and the SKY130 kit
+under `$PDK_ROOT`. It judges the design: its last line SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`. You also need Python 3 with the packages of
+`requirements.txt` (numpy, pytest and gdstk, which draws the core).
 
 | command | what it does |
 |---|---|
 | `make sim` | Runs the whole circuit in transient at tt and prints its gain at the bottom, middle and top of the span |
-| `make test` | Runs `signoff run` on every configuration in `signoff/`, then pytest, then prints `signoff/pending` |
-| `make bench BENCH=name CORNER=corner` | Runs one bench at one corner (tt, ss_cold or ff_hot) |
+| `make test` | Draws the core, runs `signoff run` on every configuration in `signoff/`, then pytest, then prints `signoff/pending` |
+| `make bench BENCH=name CORNER=corner` | Runs one bench at one corner (tt, ss_cold, ff_hot, ss_cold_rlow or ff_hot_rhigh) |
+| `make gds` | Writes the core's layout to `build/gds/rajvga_core.gds` from `layout/rajvga_core.py` |
 
 The design benches sq_law (one squarer's law and its operating points), vi_sweep (the transconductor over the
 span), gmid (the kit's gm/ID look-up) and ic_step (I_exp after steps of ic) bind no row. `signoff run` skips
 them, and you run them with `make bench`.
 
 `make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores the
-whole `signoff run signoff/rajvga.toml` took about 70 s of wall time and 9 min of CPU, and `.ci/run` 73 s.
+whole `signoff run signoff/rajvga.toml` took about 11 min of wall time.
 
 ## Layout of the project
 
@@ -119,7 +193,8 @@ whole `signoff run signoff/rajvga.toml` took about 70 s of wall time and 9 min o
 |---|---|
 | `cells/` | One leaf subcircuit a file: rajvga_bias, rajvga_vi, rajvga_core, rajvga_expmir, rajvga_gain1, rajvga_gain2, rajvga_load, rajvga_tmux |
 | `rajvga.spice` | The top cell, which only wires the leaves |
-| `benches/` | The ngspice decks and `measure.py`, which fits and judges what the decks write |
-| `signoff/` | The configuration, the locked limits copy and `pending` |
-| `tests/` | pytest for the measurements, the cell rules and the benches' wiring |
-| `doc/` | `design_review.rst` and design notes |
+| `layout/` | The gdstk script that draws rajvga_core |
+| `benches/` | The ngspice decks, `measure.py`, which fits and judges what the decks write, and the crossing corners in `crossings/` |
+| `signoff/` | The configurations (the whole circuit, and the drawn core alone), the locked limits copies and `pending` |
+| `tests/` | pytest for the measurements, the cell rules and the benches' wiring, and the planted faults' patches |
+| `doc/` | `design_review.rst`, design notes, and the core's layout plot with its generator |
