@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan later added R11 and R12. A review of the first cut, which ran the benches at the
-crossings of the specification's ranges and at the edges of its use, added R13 to R21. Each row gives the failing case, its severity, the fix, and
+crossings of the specification's ranges and at the edges of its use, added R13 to R21. The runs of R1 to R12 are
+those of the first cut. Where a later row changed the design, it says so, and the current figures are in the rows
+R13 to R21 and in the README. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
 schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``signoff run signoff/rajvga.toml``.
 
@@ -70,7 +72,8 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
    * - R8
      - At ff_hot with a low R_out, HD3 uses most of the THD limit, and gain1's offset, amplified by A1, adds HD2.
      - breaks thd_mc, thin thd
-     - R_out 450 kOhm, R_int 120 kOhm, gain1's input pair of 1,000 um2 each.
+     - R_out 450 kOhm, R_int 120 kOhm, gain1's input pair of 1,000 um2 each. Superseded by the degenerated
+       cells of R14 and R16.
      - thd with 1 mV of input offset (``--at vos=1m``): -47.2 dB at tt, -45.6 dB at ff_hot. thd_mc worst of 10
        samples -41.5 dB, the thinnest margin of the design.
    * - R9

@@ -185,7 +185,7 @@ span), gmid (the kit's gm/ID look-up) and ic_step (I_exp after steps of ic) bind
 them, and you run them with `make bench`.
 
 `make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores the
-whole `signoff run signoff/rajvga.toml` took about 11 min of wall time.
+whole `signoff run signoff/rajvga.toml` took 9 to 11 min of wall time, and `.ci/run` on a clean clone with an empty HOME about 10 min.
 
 ## Layout of the project
 
