@@ -194,14 +194,23 @@ def run_loop(folder):
     print(f"pm_deg = {min(margins):.4g}")
 
 
-def run_thd(folder):
-    table = read_table(os.path.join(folder, "thd.txt"), 2)
+def record_distortion(path):
+    """Output level in mVpp, THD, second and third harmonic in dB of one 1 kHz record."""
+    table = read_table(path, 2)
     amplitudes = harmonics(table[:, 0], table[:, 1], 1e3)
     total, second, third = distortion_db(amplitudes)
-    print(f"thd_out_mvpp = {2 * amplitudes[0] * 1000:.4g}")
-    print(f"thd_hd2_db = {second:.4g}")
-    print(f"thd_hd3_db = {third:.4g}")
-    print(f"thd_db = {total:.4g}")
+    return 2 * amplitudes[0] * 1000, total, second, third
+
+
+def print_distortion(prefix, level, total, second, third):
+    print(f"{prefix}_out_mvpp = {level:.4g}")
+    print(f"{prefix}_hd2_db = {second:.4g}")
+    print(f"{prefix}_hd3_db = {third:.4g}")
+    print(f"{prefix}_db = {total:.4g}")
+
+
+def run_thd(folder):
+    print_distortion("thd", *record_distortion(os.path.join(folder, "thd.txt")))
 
 
 THD_LOW_POINTS = ("bottom", "middle")
@@ -211,18 +220,12 @@ THD_LOW_LEVEL_MVPP = 200
 def run_thd_low(folder):
     worst = None
     for point in THD_LOW_POINTS:
-        table = read_table(os.path.join(folder, f"thd_{point}.txt"), 2)
-        amplitudes = harmonics(table[:, 0], table[:, 1], 1e3)
-        total, second, third = distortion_db(amplitudes)
-        level = 2 * amplitudes[0] * 1000
+        level, total, second, third = record_distortion(os.path.join(folder, f"thd_{point}.txt"))
 
         # a level far from the one asked means the bench set its input wrong
         if abs(level / THD_LOW_LEVEL_MVPP - 1) > 0.1:
             raise MeasureError(f"thd_{point}.txt: {level:.4g} mVpp out, {THD_LOW_LEVEL_MVPP} mVpp asked")
-        print(f"thd_{point}_out_mvpp = {level:.4g}")
-        print(f"thd_{point}_hd2_db = {second:.4g}")
-        print(f"thd_{point}_hd3_db = {third:.4g}")
-        print(f"thd_{point}_db = {total:.4g}")
+        print_distortion(f"thd_{point}", level, total, second, third)
         worst = total if worst is None else max(worst, total)
     print(f"thd_low_db = {worst:.4g}")
 
@@ -266,7 +269,7 @@ def run_pad(folder):
     print(f"pad_diff_pct = {float(np.max(np.abs(pad / difference - 1)) * 100):.4g}")
     print(f"pad_err_pct = {float(np.max(error)):.4g}")
 
-    # cascode gate against both rails, and the master's drain that the copy must reach
+    # cascode gate against both rails, and the lowest summing node
     print(f"vcg_min_v = {float(np.min(gate)):.4g}")
     print(f"vcg_max_v = {float(np.max(gate)):.4g}")
     print(f"vcg_clear_v = {float(np.min(clearance)):.4g}")

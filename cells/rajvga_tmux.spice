@@ -32,7 +32,7 @@ XMcas tpad vcg copy vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29
 XMcasoff vcg_drive tm vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shift copy and dexp down by one gate voltage
-* The master's drain sits about 0.3 V below vdd, so regular-VT followers in moderate inversion are needed
+* The master's drain sits 0.33 to 0.45 V below vdd, so regular-VT followers in moderate inversion are needed
 * for the pair's tail to keep its VSD at ss and 0 C.
 XMfx vdd copy copy1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I_exp/12 from the sinks
 XMfs vdd dexp dexp1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -40,7 +40,7 @@ XMsx copy1 nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd
 XMss dexp1 nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compare the shifted levels and drive the cascode gate
-* The pair is pfet_01v8 so that vcg stays below the tail by 0.24 V at ff, 70 C, where the follower's VGS is largest.
+* The pair is pfet_01v8, which keeps vcg about 0.13 V below the tail at ff, 70 C, where vcg is highest.
 XMtsw tailsw tmb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtail tail vgexp tailsw vdd sky130_fd_pr__pfet_01v8 W=5 L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ I_exp/12, so the loop's bandwidth tracks the cascode's gm
 XMpa vcg_drive copy1 tail vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gates keep the followers' pole well above the crossover

@@ -71,9 +71,10 @@ XMH2 hm hm vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMHO1 ii ilimhi ho vss sky130_fd_pr__nfet_01v8 W=36 L=8 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMHO2 ho hm vss vss sky130_fd_pr__nfet_01v8 W=36 L=8 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* lower limit at -I_C, turned over by a PMOS mirror and fed back ten times
+* lower limit near -I_C, turned over by a PMOS mirror with an output of ten times the diode's W
 * A single diode here, so that the vc-side slice keeps its VSD when vc is near 0 V at ss and 0 C.
-* Squarer A then keeps about 0.05 I_C down to vc = 0.
+* The W=40 output falls in another model bin and gives about seven times at ss and 0 C. Squarer A
+* still keeps some current down to vc = 0, least at 0.6 uA with res low (0.009 I_C).
 XML ilimlo ilimlo vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLC pl ilimlo vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLP pl pl vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=10 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
