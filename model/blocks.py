@@ -39,6 +39,21 @@ XRinp inp_s inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn inn_s inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 """
 
+# gain1 loaded by gain2, whose outputs see their own loads
+GAIN1 = """\
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xload vdd 0 outp_i outn_i rajvga_load
+"""
+
+# gain2 and its loads, gain1 idle on the input common mode so that the bias sees its usual loads
+GAIN2 = """\
+Xgain1 vdd 0 cm cm g1_p g1_n vgexp iref1 rajvga_gain1
+Vcm cm 0 0.75
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xload vdd 0 outp_i outn_i rajvga_load
+"""
+
 DECKS = {}
 
 DECKS["vi"] = CONVERTER + """\
@@ -73,11 +88,8 @@ wrdata converter.txt master difference dcterm
 .endc
 """
 
-# gain1 alone, loaded by gain2 whose outputs see their own loads
-DECKS["gain1"] = CONVERTER_DRIVEN + INPUT + """\
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
+# gain1 against I_i
+DECKS["gain1"] = CONVERTER_DRIVEN + INPUT + GAIN1 + """\
 
 .control
 set num_threads=1
@@ -98,15 +110,10 @@ end
 .endc
 """
 
-# gain2 alone, its inputs held at the interstage level that gain1 gives at the same I_i; gain1 keeps its
-# place on iref1 so that the bias sees its usual loads
-DECKS["gain2"] = CONVERTER_DRIVEN + """\
-Xgain1 vdd 0 cm cm g1_p g1_n vgexp iref1 rajvga_gain1
-Vcm cm 0 0.75
+# gain2 against I_i, its inputs held at the interstage level that gain1 gives at the same I_i
+DECKS["gain2"] = CONVERTER_DRIVEN + GAIN2 + """\
 Vmidp mid_p 0 DC 0.3 AC 0.5
 Vmidn mid_n 0 DC 0.3 AC -0.5
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
 
 .control
 set num_threads=1
@@ -154,14 +161,11 @@ end
 
 
 # records only: input-referred noise of each cell at one I_i
-DECKS["gain1_noise"] = CONVERTER_DRIVEN + """\
+DECKS["gain1_noise"] = CONVERTER_DRIVEN + GAIN1 + """\
 Vcm cm 0 0.75
 Vin inp_s cm DC 0 AC 1
 XRinp inp_s inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
 
 .control
 set num_threads=1
@@ -173,13 +177,9 @@ wrdata gain1_noise.txt inoise_spectrum
 .endc
 """
 
-DECKS["gain2_noise"] = CONVERTER_DRIVEN + """\
-Xgain1 vdd 0 cm cm g1_p g1_n vgexp iref1 rajvga_gain1
-Vcm cm 0 0.75
+DECKS["gain2_noise"] = CONVERTER_DRIVEN + GAIN2 + """\
 Vmidp mid_p 0 DC {level} AC 1
 Vmidn mid_n 0 DC {level}
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
 
 .control
 set num_threads=1
@@ -211,13 +211,10 @@ wrdata chain_noise.txt inoise_spectrum
 """
 
 # records only: each cell's DC transfer, differential input swept about its common mode
-DECKS["gain1_dc"] = CONVERTER_DRIVEN + """\
+DECKS["gain1_dc"] = CONVERTER_DRIVEN + GAIN1 + """\
 Vcm cm 0 0.75
 Vinp inp cm DC 0
 Einn inn cm inp cm -1
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
 
 .control
 set num_threads=1
@@ -230,14 +227,10 @@ wrdata gain1_dc.txt input output
 .endc
 """
 
-DECKS["gain2_dc"] = CONVERTER_DRIVEN + """\
-Xgain1 vdd 0 cm cm g1_p g1_n vgexp iref1 rajvga_gain1
-Vcm cm 0 0.75
+DECKS["gain2_dc"] = CONVERTER_DRIVEN + GAIN2 + """\
 Vlevel mid 0 {level}
 Vmidp mid_p mid DC 0
 Emidn mid_n mid mid_p mid -1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
 
 .control
 set num_threads=1
