@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan later added R11 and R12. A review of the first cut, which ran the benches at the
-crossings of the specification's ranges and at the edges of its use, added R13 to R21. The runs of R1 to R12 are
+crossings of the specification's ranges and at the edges of its use, added R13 to R21. The model and the
+datasheet's runs added R22 and R23. The runs of R1 to R12 are
 those of the first cut. Where a later row changed the design, it says so, and the current figures are in the rows
 R13 to R21 and in the README. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
@@ -90,8 +91,13 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - The span scales with I_C (0.12 V at 0.6 uA), G is fixed by ibias, and the limits of the control current
        (R15) scale with I_C. The test program is to take its step from I_C and reject a curve that is not
        monotonic.
-     - gain_rail at 0.6 uA from vc = 0 V to vdd finds no fall at the five corners. The two-I_C curve and the test
-       program's rejection case have not been run yet.
+     - gain_rail at 0.6 uA from vc = 0 V to vdd finds no fall at the five corners. The project's row two_ic_curve
+       (conv_law, extracted core) holds the converter against 2b^2 exp((I_i - x0)/b) at 1.0 uA over +-0.20 V and
+       0.6 uA over +-0.12 V: worst 5.99% (ss_cold_rlow, 0.6 uA) and 4.08% at tt, by ``signoff sim
+       signoff/rajvga.toml conv_law --corner C --samples 0`` at the five corners. The test program takes its step
+       plan from I_C, and ``tests/test_testprog.py`` gives it the bare law at 0.6 uA over the 1.0 uA plan, which
+       folds at -0.18 V (``tests/cases/testprog/folded_06.csv``). The program refuses it as not monotonic, and
+       refuses it again when it is judged as a 0.6 uA sweep, because it is off that plan.
    * - R11
      - Below the span the converter's input goes negative, its square grows, and the gain rises again as vc falls.
        An AGC that lowers vc on a loud input would then run vc to the rail.
@@ -182,6 +188,27 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - The pad_loop bench breaks the loop between vcg_drive and vcg, tm high, at the bottom, middle and top of the
        span and tpad of 0, 0.5 and 1.0 V. The locked row pad_pm holds it.
      - pad_pm: worst 72.2 deg (ff_hot) over the five corners.
+   * - R22
+     - A model fitted to block simulations alone misses what the chain adds between the blocks: gain1's load,
+       the interstage common mode that sets gain2's operating point, and the test mux's loss.
+     - would break model_err
+     - The model bench simulates the transconductor, the converter with I_i from the bench, gain1 loaded by gain2,
+       and gain2 with its inputs at the interstage level that gain1 gives at the same I_i, each at the corner
+       that signoff gives. Each cell's gain is a quadratic in dB of I_exp. The gain2 run also measures the mux's
+       loss, 8.1e-8 dB at tt.
+     - ``signoff sim signoff/rajvga.toml model --corner tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_rhigh --samples 0``:
+       model_err 0.033, 0.022, 0.030, 0.020 and 0.019 dB, model_range 24.25, 22.93, 26.05, 27.85 and 21.00 dB.
+       Over the whole rail at tt the model stays within 0.17 dB of the transistors between its control limits
+       (-0.232 to +0.29 V), and its noise is 18.79 uVrms against 18.84 uVrms by .noise (``make records``). The
+       planted fault rdeg_doubled moves model_range to 11.65 to 16.77 dB, caught at every corner.
+   * - R23
+     - At 1.98 V the supply power at the top of the span is 95.3 uW (ff_hot) and 91.9 uW (ff_hot_rhigh), because
+       the supply current barely falls as vdd rises.
+     - degrades use, outside the binding row
+     - None yet. The specification binds power at tt, where it is 84.1 uW. Holding 90 uW at 1.98 V needs the
+       supply current under 45.5 uA, 2.6 uA less than at ff_hot. The case stands in ``signoff/pending``.
+     - ``signoff sim signoff/rajvga.toml power --corner C --samples 0`` at ss_cold, ff_hot, ss_cold_rlow and
+       ff_hot_rhigh: 73.5, 95.3, 76.5 and 91.9 uW.
    * - S1
      - Found sound by the same review: one operating point at power-up with 1 us to 1 ms ramps and tm low, high or
        floating; tm switching; tpad at 0 and 1.0 V; 100 mVpp in at maximum gain; I_exp settling after a vc step;

@@ -14,6 +14,7 @@ from model.law import Chain
 IC = 1e-6
 HALF_SPAN = 0.20
 STEPS = 15
+CHAIN_STEPS = 21
 MARGIN = 0.05e-6
 
 
@@ -60,8 +61,9 @@ def build(folder):
 def compare(folder, chain):
     """The transistor chain's AC gain over the span, beside the model's."""
     print("model: whole chain", flush=True)
-    output = blocks.simulate("chain", folder)
-    rows = blocks.echoed(output, "ac", 2, 21)
+    step = 2 * HALF_SPAN / (CHAIN_STEPS - 1)
+    output = blocks.simulate("chain", folder, origin=f"vref - {HALF_SPAN}", steps=CHAIN_STEPS, step=f"{step:.6g}")
+    rows = blocks.echoed(output, "ac", 2, CHAIN_STEPS)
     return rows[:, 0], rows[:, 1], chain.gain_db(rows[:, 0])
 
 

@@ -137,7 +137,7 @@ end
 .endc
 """
 
-# the whole chain, as gain_law drives it
+# the whole chain's AC gain, vc stepped up from origin
 DECKS["chain"] = INPUT + """\
 .include {root}/rajvga.spice
 Vvc vc_s 0 {vcref}
@@ -147,9 +147,9 @@ X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 set num_threads=1
 let vref = @vvcref[dc]
 let k = 0
-while k < 21
-  let x = (k - 10) * 0.02
-  let vset = vref + x
+while k < {steps}
+  let vset = {origin} + k * {step}
+  let x = vset - vref
   alter vvc dc = $&vset
   ac lin 1 1k 1k
   let gain = db(v(outp) - v(outn))
@@ -242,29 +242,6 @@ let output = v(outp) - v(outn)
 wrdata gain2_dc.txt input output
 .endc
 """
-
-# records only: the chain's gain over the whole rail
-DECKS["chain_rail"] = INPUT + """\
-.include {root}/rajvga.spice
-Vvc vc_s 0 {vcref}
-X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
-
-.control
-set num_threads=1
-let vref = @vvcref[dc]
-let k = 0
-while k < {steps}
-  let vset = k * {step}
-  let x = vset - vref
-  alter vvc dc = $&vset
-  ac lin 1 1k 1k
-  let gain = db(v(outp) - v(outn))
-  echo "ac $&k $&x $&gain"
-  let k = k + 1
-end
-.endc
-"""
-
 
 def deck_text(name, **values):
     header = os.environ.get("SIGNOFF_HEADER")

@@ -31,7 +31,7 @@ def rail(folder):
     top = float(os.environ["SIGNOFF_VDD"])
     step = top / (RAIL_POINTS - 1)
     print("records: whole chain over the rail", flush=True)
-    output = blocks.simulate("chain_rail", folder, steps=RAIL_POINTS, step=f"{step:.6g}")
+    output = blocks.simulate("chain", folder, origin="0", steps=RAIL_POINTS, step=f"{step:.6g}")
     rows = blocks.echoed(output, "ac", 2, RAIL_POINTS)
     x, measured = rows[:, 0], rows[:, 1]
     predicted = chain.gain_db(x)

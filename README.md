@@ -93,18 +93,28 @@ The mismatch rows are 10 fixed-seed samples at tt, and thd_mc_rlow 10 samples at
 | pad_err_mc, worst of 10 (%) | at most 3 | 0.67 | | | | | met |
 | gain_range_24, stretch (dB) | at least 24 | 24.25 | 22.97 | 26.02 | 27.82 | 20.99 | missed at ss_cold and ff_hot_rhigh |
 | thd_50, stretch (dB) | at most -50 | -89.8 | -96.4 | -88.0 | -88.3 | -91.9 | met |
-| model_err, model_range | | | | | | | not built yet |
+| model_err, model against transistors (dB) | at most 0.5 | 0.033 | 0.022 | 0.030 | 0.020 | 0.019 | met |
+| model_range, model (dB) | at least 20 | 24.25 | 22.93 | 26.05 | 27.85 | 21.00 | met |
 | mirror_copy, project's own (%) | at most 2 | 0.50 | 0.33 | 1.62 | 0.41 | 1.14 | met |
+| two_ic_curve, project's own, extracted core (%) | at most 6 | 4.08 | 3.88 | 4.41 | 5.99 | 3.09 | met |
 | rail_monotonic, project's own (dB) | at most 0.05 | 2.0e-6 | 3.2e-6 | 4.1e-6 | 6.3e-7 | 3.2e-6 | met |
 | thd_bottom, project's own (dB) | at most -40 | -54.9 | -58.9 | -50.4 | -45.3 | -62.7 | met |
 | thd_middle, project's own (dB) | at most -40 | -75.1 | -80.1 | -72.1 | -69.8 | -79.7 | met |
 | thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 | | | | -70.0 | | met |
 | powerup_normal, project's own (mV) | at most 1 | 0.0018 | 0.0004 | 0.063 | 0.0002 | 0.015 | met |
 | powerup_test, project's own (mV) | at most 1 | 0.0014 | 0.0002 | 0.062 | 0.00001 | 0.015 | met |
+| testprog_slope, project's own (%) | at most 6.9 | 0.012 | 0.0066 | 0.018 | 0.0066 | 0.017 | met |
+| testprog_intercept, project's own (%) | at most 3.1 | 0.036 | 0.017 | 0.056 | 0.017 | 0.056 | met |
+| testprog_err, project's own (points) | at most 8.8 | 0.0008 | 0.0005 | 0.0018 | 0.0008 | 0.0012 | met |
 
 mirror_copy is the I_exp master against S_AB - S_CD, worst of I_C = 1.0 uA over +-0.20 V and 0.6 uA over
 +-0.12 V. rail_monotonic is the largest fall of the gain as vc rises from 0 V to vdd at both values of I_C.
-thd_bottom and thd_middle are 200 mVpp out at the bottom and middle of the span. The powerup rows are the
+thd_bottom and thd_middle are 200 mVpp out at the bottom and middle of the span. two_ic_curve is the
+converter's curve, as 4G I_exp, against 2b^2 exp((I_i - x0)/b) fitted at each value of I_C, worst of the two (the
+note "Converter curve at two values of I_C" gives the mapping). The testprog rows run the production test program
+on the testpad bench's pad current and hold its slope, intercept and conformity to the same fit on the I_exp
+master. model_err and model_range come from the model bench, which fits the model's parameters to simulations of
+the blocks at the same corner and then compares it with the whole chain's AC gain over the span. The powerup rows are the
 largest distance of the loops' nodes from their operating point 1 ms after a 10 us supply ramp, with tm low
 and high. The same runs give an idle supply current of 38.1 to 40.0 uA.
 
@@ -112,6 +122,15 @@ The absolute gain moves with the resistor corner and, through the input pairs' g
 From chain_tran in the same run, it is 1.3, 14.3 and 25.5 dB at the bottom, middle and top of the span at tt,
 2.0, 14.3 and 25.0 dB at ss_cold, 0.1, 13.9 and 26.2 dB at ff_hot, -1.6, 13.0 and 26.2 dB at ss_cold_rlow,
 and 4.0, 15.2 and 25.0 dB at ff_hot_rhigh.
+
+The specification binds power at tt alone. At 1.98 V the draw at the top of the span is 95.3 uW at ff_hot and
+91.9 uW at ff_hot_rhigh (`signoff sim signoff/rajvga.toml power --corner C --samples 0`), which
+`signoff/pending` lists.
+
+Two planted faults run in the same `signoff run`, each a patch applied to a copy. cancel_swapped joins squarer C's
+output to sab, and conv_span catches it at 2.04 to 2.88 dB. rdeg_doubled draws the transconductor's degeneration
+resistors twice as long, and model_range catches it at 11.65 to 16.77 dB. Both ranges are over the five corners,
+from `signoff run signoff/rajvga.toml --only faults`.
 
 `signoff run signoff/rajvga_core.toml` judges the drawn core alone: zero DRC errors, an LVS match, and the core's
 own row core_conv_err on the extracted netlist.
@@ -171,7 +190,7 @@ What is not built yet, and every unmet item, stands in `signoff/pending`, which 
 You need the sign-off command `signoff` on the PATH, with ngspice, Magic, netgen and KLayout, and the SKY130 kit
 under `$PDK_ROOT`. It judges the design: its last line SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`. You also need Python 3 with the packages of
-`requirements.txt` (numpy, pytest and gdstk, which draws the core).
+`requirements.txt` (numpy, pytest, matplotlib for the datasheet's plots, and gdstk, which draws the core).
 
 | command | what it does |
 |---|---|
@@ -179,10 +198,20 @@ everything that failed stands in `signoff/pending`. You also need Python 3 with 
 | `make test` | Draws the core, runs `signoff run` on every configuration in `signoff/`, then pytest, then prints `signoff/pending` |
 | `make bench BENCH=name CORNER=corner` | Runs one bench at one corner (tt, ss_cold, ff_hot, ss_cold_rlow or ff_hot_rhigh) |
 | `make gds` | Writes the core's layout to `build/gds/rajvga_core.gds` from `layout/rajvga_core.py` |
+| `make plots` | Runs gain_law at the five corners, thd_level at tt and noise_density at tt, ss_cold and ff_hot_rhigh, then writes the datasheet's plots |
+| `make converter_plot` | Runs conv_law at tt and plots the converter at both values of I_C |
+| `make settle` | Runs vc_step at tt and ss_cold and prints the gain's settling times |
+| `make records` | Runs the model's records at tt (`make model-rail`, `model-noise` and `model-clean`) and copies them to `doc/records/` |
 
 The design benches sq_law (one squarer's law and its operating points), vi_sweep (the transconductor over the
-span), gmid (the kit's gm/ID look-up) and ic_step (I_exp after steps of ic) bind no row. `signoff run` skips
-them, and you run them with `make bench`.
+span), gmid (the kit's gm/ID look-up) and ic_step (I_exp after steps of ic) bind no row. Neither do the
+datasheet's benches vc_step (gain settling after full-span steps of vc), thd_level (THD against output level,
+`--at vcpoint=` sets vc - vcref) and noise_density (the input noise spectrum), nor the model's records
+model_rail, model_noise and model_clean. `signoff run` skips them, and you run them with `make bench` or the
+targets above.
+
+The production test program is `python3 -m testprog FILE --ic 1.0`, and the guide "Production test program"
+describes it. The datasheet is `doc/datasheet.md`.
 
 `make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores the
 whole `signoff run signoff/rajvga.toml` took 9 to 11 min of wall time, and `.ci/run` on a clean clone with an empty HOME about 10 min.
@@ -196,5 +225,7 @@ whole `signoff run signoff/rajvga.toml` took 9 to 11 min of wall time, and `.ci/
 | `layout/` | The gdstk script that draws rajvga_core |
 | `benches/` | The ngspice decks, `measure.py`, which fits and judges what the decks write, and the crossing corners in `crossings/` |
 | `signoff/` | The configurations (the whole circuit, and the drawn core alone), the locked limits copies and `pending` |
-| `tests/` | pytest for the measurements, the cell rules and the benches' wiring, and the planted faults' patches |
-| `doc/` | `design_review.rst`, design notes, and the core's layout plot with its generator |
+| `model/` | The Python model of the gain law (`law.py`), its fits to block simulations, the model bench and its records |
+| `testprog/` | The production test program and its limits |
+| `tests/` | pytest for the measurements, the model, the test program, the cell rules and the benches' wiring, the planted faults' patches, and the test program's cases in `cases/` |
+| `doc/` | The datasheet, `design_review.rst`, the test program's guide, design notes, the model's records, and the plots with their generators |
