@@ -130,7 +130,7 @@ The specification binds power at tt alone. At 1.98 V the draw at the top of the 
 Two planted faults run in the same `signoff run`, each a patch applied to a copy. cancel_swapped joins squarer C's
 output to sab, and conv_span catches it at 2.04 to 2.88 dB. rdeg_doubled draws the transconductor's degeneration
 resistors twice as long, and model_range catches it at 11.65 to 16.77 dB. Both ranges are over the five corners,
-from `signoff run signoff/rajvga.toml --only faults`.
+from `signoff run signoff/rajvga.toml`.
 
 `signoff run signoff/rajvga_core.toml` judges the drawn core alone: zero DRC errors, an LVS match, and the core's
 own row core_conv_err on the extracted netlist.
@@ -214,7 +214,8 @@ The production test program is `python3 -m testprog FILE --ic 1.0`, and the guid
 describes it. The datasheet is `doc/datasheet.md`.
 
 `make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores the
-whole `signoff run signoff/rajvga.toml` took 9 to 11 min of wall time, and `.ci/run` on a clean clone with an empty HOME about 10 min.
+whole `signoff run signoff/rajvga.toml` took 15 min of wall time (11 min for the rows, 4.3 min for the two
+faults), and `.ci/run` on a clean clone with an empty HOME 15.6 min.
 
 ## Layout of the project
 
