@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model.expfit import FitError, check_sweep, exp_conformity, fit_exponential
+from model.spectrum import SpectrumError, band_noise
 from testprog.program import DataError, analyse
 
 
@@ -328,31 +329,6 @@ def run_thd_level(folder):
         print(f"clean_vpp = {clean / 1000:.4g}")
 
 
-def band_noise(frequency, density, low, high):
-    """rms over low to high of a density in V/rtHz, a power law between points as ngspice integrates."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise MeasureError("frequency does not rise from point to point")
-    if np.any(density <= 0):
-        raise MeasureError("noise density is not positive")
-    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
-    band = frequency[inside]
-    power = density[inside] ** 2
-    if len(band) < 2 or abs(band[0] / low - 1) > 1e-6 or abs(band[-1] / high - 1) > 1e-6:
-        raise MeasureError(f"spectrum has no points on both band edges, {low:.4g} and {high:.4g} Hz")
-
-    total = 0.0
-    for k in range(len(band) - 1):
-        ratio = band[k + 1] / band[k]
-        exponent = math.log(power[k + 1] / power[k]) / math.log(ratio)
-        if abs(exponent + 1) < 1e-9:
-            total += power[k] * band[k] * math.log(ratio)
-        else:
-            total += power[k] * band[k] / (exponent + 1) * (ratio ** (exponent + 1) - 1)
-    return math.sqrt(total)
-
-
 NOISE_BAND_HZ = (100, 10e3)
 NOISE_SPOTS_HZ = (100, 1e3, 10e3)
 
@@ -550,7 +526,7 @@ def main(argv):
         return 2
     try:
         COMMANDS[argv[1]](folder)
-    except (MeasureError, FitError) as error:
+    except (MeasureError, FitError, SpectrumError) as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -160,7 +160,6 @@ def fit_input_pair(v_in, v_out, reach=0.7):
     if best is None:
         raise ModelError("no input pair law reaches the measured swing")
     _, width, share = best
-    error = np.max(np.abs(InputPair(width, share).output(v_in[inside], gain) - swing[inside]))
-    best = (error, width, share)
-    error, width, share = best
-    return InputPair(width=float(width), share=float(share)), float(gain), float(error / np.max(np.abs(swing)))
+    pair = InputPair(width=float(width), share=float(share))
+    error = np.max(np.abs(pair.output(v_in[inside], gain) - swing[inside]))
+    return pair, float(gain), float(error / np.max(np.abs(swing)))

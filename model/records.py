@@ -10,6 +10,7 @@ from model import blocks
 from model.bench import HALF_SPAN, build
 from model.fit import ModelError, fit_input_pair, fit_noise
 from model.law import chain_noise_power, clean_level, harmonic_distortion_db
+from model.spectrum import band_noise
 
 RAIL_POINTS = 101
 LIMIT_DB = -40.0
@@ -66,15 +67,13 @@ def noise(folder, low=100.0, high=10e3):
     write(folder, "noise.txt", ["frequency_hz", "model_nv_rthz", "chain_nv_rthz"],
           [(float(f), float(math.sqrt(m) * 1e9), float(math.sqrt(c) * 1e9))
            for f, m, c in zip(frequency, model_density, chain_density)])
-    band = (frequency >= low) & (frequency <= high)
-    density, points = chain_density[band], frequency[band]
-    chain_power = float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(points)))
+    chain_rms = band_noise(frequency, np.sqrt(chain_density), low, high)
     print(f"gain1_white_nv = {math.sqrt(first.white) * 1e9:.4g}")
     print(f"gain1_corner_hz = {first.corner:.4g}")
     print(f"gain2_white_nv = {math.sqrt(second.white) * 1e9:.4g}")
     print(f"gain2_corner_hz = {second.corner:.4g}")
     print(f"model_noise_uvrms = {math.sqrt(float(chain_noise_power(first, second, gain1_db, low, high))) * 1e6:.4g}")
-    print(f"chain_noise_uvrms = {math.sqrt(chain_power) * 1e6:.4g}")
+    print(f"chain_noise_uvrms = {chain_rms * 1e6:.4g}")
 
 
 def clean(folder):
