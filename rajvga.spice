@@ -2,7 +2,7 @@
 .subckt rajvga vdd vss inp inn outp outn vc vcref ibias ic tm tpad
 
 * bias
-Xbias vdd vss ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo rajvga_bias
+Xbias vdd vss ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
 
 * control to current
 Xvi vdd vss vc vcref ia ivi ilimhi ilimlo rajvga_vi
@@ -12,7 +12,7 @@ Xcore vdd vss ia ib ivc sab scd rajvga_core
 Xexpmir vdd vss sab scd sab dexp vgexp vgexp vgcd vgcd rajvga_expmir
 
 * gain chain
-Xgain1 vdd vss inp inn mid_p mid_n vgexp iref1 rajvga_gain1
+Xgain1 vdd vss inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
 Xgain2 vdd vss mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Xload vdd vss outp_i outn_i rajvga_load
 

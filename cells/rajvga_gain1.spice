@@ -1,15 +1,18 @@
 * rajvga gain cell 1
-.subckt rajvga_gain1 vdd vss inp inn outp outn vgexp iref1
+.subckt rajvga_gain1 vdd vss inp inn outp outn vgexp iref1 dp dn
 
-* reference and input tail, 4 uA
+* reference 0.4 uA, input tail 4 uA
 XMR1 iref1 iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ moderate inversion, VDSAT near 0.15 V
-XMR2 iref1 iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMR3 iref1 iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMR4 iref1 iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT1 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT2 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT3 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT4 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT5 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT6 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT7 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT8 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT9 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT10 tail iref1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair
 XM1 dp inp sp vss sky130_fd_pr__nfet_01v8_lvt W=200 L=5 nf=1 ad=58.0 as=58.0 pd=400.58 ps=400.58 $ 1000 um2 for flicker

@@ -1,11 +1,8 @@
 * rajvga gain cell 2
 .subckt rajvga_gain2 vdd vss inp inn outp outn vgexp iref2
 
-* reference and split input tails, 1 uA each
+* reference 0.5 uA, split input tails 1 uA each
 XPR1 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR2 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR3 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR4 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPT11 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ split, so the degeneration drops no DC and the tails keep their VSD at ss_cold
 XPT12 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPT21 sn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -14,7 +14,7 @@ class SimulationError(Exception):
 
 # the converter as the tail driver: leaves wired as in rajvga.spice, probes on the master and both summing nodes
 CONVERTER = """\
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo rajvga_bias
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
 Xcore vdd 0 ia ib ivc sab_core scd_core rajvga_core
 Xexpmir vdd 0 sab scd iexp dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_exp iexp sab 0
@@ -41,14 +41,14 @@ XRinn inn_s inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 
 # gain1 loaded by gain2, whose outputs see their own loads
 GAIN1 = """\
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 rajvga_gain1
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Xload vdd 0 outp_i outn_i rajvga_load
 """
 
 # gain2 and its loads, gain1 idle on the input common mode so that the bias sees its usual loads
 GAIN2 = """\
-Xgain1 vdd 0 cm cm g1_p g1_n vgexp iref1 rajvga_gain1
+Xgain1 vdd 0 cm cm g1_p g1_n vgexp iref1 g1_dp g1_dn rajvga_gain1
 Vcm cm 0 0.75
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Xload vdd 0 outp_i outn_i rajvga_load
