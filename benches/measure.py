@@ -262,6 +262,41 @@ def run_thd(folder):
     print_distortion("thd", *record_distortion(os.path.join(folder, "thd.txt")))
 
 
+def gain_modulation_db(time, signal, carrier, ripple, grid):
+    """Peak-to-peak gain swing in dB from the sidebands at carrier +- ripple, both counted as amplitude modulation.
+
+    grid is a frequency that carrier and ripple are whole multiples of, and the record spans whole periods of it.
+    """
+    for frequency in (carrier, ripple):
+        if frequency <= 0 or abs(frequency / grid - round(frequency / grid)) > 1e-9:
+            raise MeasureError(f"{frequency:.6g} Hz is not a positive multiple of the {grid:.6g} Hz grid")
+    if ripple == carrier:
+        raise MeasureError("the ripple falls on the carrier")
+    lower, upper = abs(carrier - ripple), carrier + ripple
+    amplitudes = harmonics(time, signal, grid, round(upper / grid))
+    at = lambda frequency: amplitudes[round(frequency / grid) - 1]
+    if at(carrier) <= 0:
+        raise MeasureError("no carrier")
+    index = (at(lower) + at(upper)) / at(carrier)
+    if index >= 1:
+        raise MeasureError(f"sidebands of {index:.3g} times the carrier are not a gain swing")
+    return 20 * math.log10((1 + index) / (1 - index))
+
+
+RIPPLE_CARRIER_HZ = 1e3
+RIPPLE_RECORDS = (("100", 100.0, 50.0), ("10k", 10e3, 500.0))
+
+
+def run_ripple(folder):
+    worst = None
+    for name, ripple, grid in RIPPLE_RECORDS:
+        table = read_table(os.path.join(folder, f"ripple_{name}.txt"), 2)
+        swing = gain_modulation_db(table[:, 0], table[:, 1], RIPPLE_CARRIER_HZ, ripple, grid)
+        print(f"gain_ripple_{name}_db = {swing:.4g}")
+        worst = swing if worst is None else max(worst, swing)
+    print(f"gain_vdd_sens_db = {worst:.4g}")
+
+
 THD_LOW_POINTS = ("bottom", "middle")
 THD_LOW_LEVEL_MVPP = 200
 
@@ -513,7 +548,7 @@ def run_settle(folder):
 
 COMMANDS = {"conv": run_conv, "gain": run_gain, "loop": run_loop, "thd": run_thd, "thd_low": run_thd_low, "pad": run_pad,
             "core": run_core, "rail": run_rail, "settle": run_settle,
-            "testprog": run_testprog, "thd_level": run_thd_level, "noise_density": run_noise_density}
+            "testprog": run_testprog, "thd_level": run_thd_level, "ripple": run_ripple, "noise_density": run_noise_density}
 
 
 def main(argv):

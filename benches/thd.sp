@@ -2,9 +2,10 @@
 .include rajvga.spice
 .include benches/pins.spice
 .param vos = 0
+.param incm = 0.75
 
 * differential 1 kHz source, 1 kOhm a side, amplitude set from the AC gain
-Vcm cm 0 0.75
+Vcm cm 0 {incm}
 Vinp inp_s cm DC {vos/2} AC 0.5 SIN({vos/2} 1m 1k)
 Vinn inn_s cm DC {-vos/2} AC -0.5 SIN({-vos/2} -1m 1k)
 XRinp inp_s inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
