@@ -34,13 +34,21 @@ XPKC sab vgcd_master cdc cdc sky130_fd_pr__pfet_01v8 W=80 L=4 nf=1 ad=23.2 as=23
 * about 30 mV and works as a resistor, which the pad loop does not mind because it reads dexp itself.
 XPKE iexp vgcd_master dexp dexp sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L 20 as the S_CD cascodes, short for a high pole at dexp
 
-* level-shift followers, biased by sinks in rajvga_bias
-XFA vdd sab vgab_drive vss sky130_fd_pr__nfet_01v8_lvt W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ wide lvt in weak inversion: sab low enough that the S_CD copy and its cascode both saturate
-XFC vdd scd vgcd_drive vss sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sized so scd sits within 0.1 V of sab over the span, room for the master's cascode
+* level-shift followers, 1 uA each from sinks in rajvga_bias
+* Each sits in its own p-well in deep n-well with its body on its source. The follower then passes its gate's
+* ripple whole, so the gate lines follow vdd with the summing nodes. With the body on vss, 1/n of it was lost.
+XFA vdd sab vgab_drive vgab_drive sky130_fd_pr__nfet_01v8 W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ weak inversion for gm; regular VT puts sab where squarers A and B balance C and D
+XFC vdd scd vgcd_drive vgcd_drive sky130_fd_pr__nfet_01v8 W=2 L=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for VGS: scd about 40 mV below sab at the bottom of the span, 50 mV above at the top
 
-* dominant poles on the summing nodes
-XCAB sab vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=8 $ 14 pF against about 25 pF of copy gates on vgexp
-XCCD scd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=38 $ 68 pF: the scd follower drives about 40 pF of master and copy gates
+* dominant poles on the summing nodes, returned to vdd
+* The copies' gates follow the summing nodes, so a summing node held to vss would put all of vdd's ripple
+* on every copy's VSG above the loop's bandwidth.
+XCAB sab vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=16 $ 29 pF: 65 deg at the top of the span against 25 pF of copy gates and a 1 uA follower
+XCCD scd vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=64 $ 115 pF: 63 deg, the 1 uA scd follower drives about 40 pF of master and copy gates
+
+* estimated p-well junctions to the deep n-well on vdd
+Cw_pwab vgab_drive vdd 150f
+Cw_pwcd vgcd_drive vdd 10f
 
 * estimated wire loads
 Cw_vgexp vgexp vss 50f
