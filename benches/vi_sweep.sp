@@ -28,8 +28,8 @@ save @m.xvi.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xvi.xmp1.msky130_fd_pr__pfet_0
 save @m.xvi.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xvi.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xvi.xmt1a.msky130_fd_pr__pfet_01v8[vds] @m.xvi.xmt1a.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xvi.xmt2a.msky130_fd_pr__pfet_01v8[vds] @m.xvi.xmt2a.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xvi.xmn1a.msky130_fd_pr__nfet_01v8[vds] @m.xvi.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xvi.xmn2a.msky130_fd_pr__nfet_01v8[vds] @m.xvi.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]
 let vref = @vvcref[dc]
 let vlow = vref - 0.2
 let vhigh = vref + 0.2
@@ -54,8 +54,8 @@ let m_p1 = @m.xvi.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xvi.xmp1.msky130_fd_pr
 let m_p2 = @m.xvi.xmp2.msky130_fd_pr__pfet_01v8[vds] - @m.xvi.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 let m_t1 = @m.xvi.xmt1a.msky130_fd_pr__pfet_01v8[vds] - @m.xvi.xmt1a.msky130_fd_pr__pfet_01v8[vdsat]
 let m_t2 = @m.xvi.xmt2a.msky130_fd_pr__pfet_01v8[vds] - @m.xvi.xmt2a.msky130_fd_pr__pfet_01v8[vdsat]
-let m_n1 = @m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-let m_n2 = @m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let m_n1 = @m.xvi.xmn1a.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
+let m_n2 = @m.xvi.xmn2a.msky130_fd_pr__nfet_01v8[vds] - @m.xvi.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]
 let vi_margin_pair_mv = 1000 * min(vecmin(m_p1), vecmin(m_p2))
 let vi_margin_tail_mv = 1000 * min(vecmin(m_t1), vecmin(m_t2))
 let vi_margin_mirror_mv = 1000 * min(vecmin(m_n1), vecmin(m_n2))
