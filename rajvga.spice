@@ -11,10 +11,11 @@ Xvi vdd vss vc vcref ia ivi ilimhi ilimlo rajvga_vi
 Xcore vdd vss ia ib ivc sab scd rajvga_core
 Xexpmir vdd vss sab scd sab dexp vgexp vgexp vgcd vgcd rajvga_expmir
 
-* gain chain
+* gain chain and its DC servo
 Xgain1 vdd vss inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
 Xgain2 vdd vss mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd vss outp_i outn_i rajvga_load
+Xload vdd vss outp_i outn_i senp senn rajvga_load
+Xservo vdd vss senp senn isv ofs_p ofs_n rajvga_servo
 
 * test mux
 Xtmux vdd vss tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux

@@ -12,7 +12,8 @@ Vprobe_sab sab sab_core 0
 Vprobe_scd scd scd_core 0
 Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
+Xload vdd 0 outp_i outn_i senp senn rajvga_load
+Xservo vdd 0 senp senn isv ofs_p ofs_n rajvga_servo
 Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
 * quiet input at its common mode, 1 kOhm a side

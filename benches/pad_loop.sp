@@ -9,7 +9,8 @@ Xcore vdd 0 ia ib ivc sab scd rajvga_core
 Xexpmir vdd 0 sab scd sab dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
+Xload vdd 0 outp_i outn_i senp senn rajvga_load
+Xservo vdd 0 senp senn isv ofs_p ofs_n rajvga_servo
 Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg_drive vcg rajvga_tmux
 Vloop vcg_drive vcg DC 0 AC 0
 Iloop 0 vcg DC 0 AC 0

@@ -43,7 +43,8 @@ XRinn inn_s inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 GAIN1 = """\
 Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
+Xload vdd 0 outp_i outn_i senp senn rajvga_load
+Xservo vdd 0 senp senn isv ofs_p ofs_n rajvga_servo
 """
 
 # gain2 and its loads, gain1 idle on the input common mode so that the bias sees its usual loads
@@ -51,7 +52,8 @@ GAIN2 = """\
 Xgain1 vdd 0 cm cm g1_p g1_n vgexp iref1 g1_dp g1_dn rajvga_gain1
 Vcm cm 0 0.75
 Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
-Xload vdd 0 outp_i outn_i rajvga_load
+Xload vdd 0 outp_i outn_i senp senn rajvga_load
+Xservo vdd 0 senp senn isv g1_dp g1_dn rajvga_servo
 """
 
 DECKS = {}
@@ -59,7 +61,7 @@ DECKS = {}
 DECKS["vi"] = CONVERTER + """\
 Xvi vdd 0 vc vcref vi_out ivi ilimhi ilimlo rajvga_vi
 Vprobe_ii vi_out ia 0
-Xload vdd 0 outp_i outn_i rajvga_load
+Xload vdd 0 outp_i outn_i senp senn rajvga_load
 
 .control
 set num_threads=1
@@ -75,7 +77,7 @@ wrdata vi.txt x current level
 """
 
 DECKS["converter"] = CONVERTER_DRIVEN + """\
-Xload vdd 0 outp_i outn_i rajvga_load
+Xload vdd 0 outp_i outn_i senp senn rajvga_load
 
 .control
 set num_threads=1

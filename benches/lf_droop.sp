@@ -1,0 +1,50 @@
+* rajvga low-frequency droop of the DC servo
+.include rajvga.spice
+.include benches/pins.spice
+
+* differential drive, 1 kOhm a side
+Vcm cm 0 0.75
+Vinp inp_s cm DC 0 AC 0.5
+Vinn inn_s cm DC 0 AC -0.5
+XRinp inp_s inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+XRinn inn_s inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+Vvc vc_s 0 {vcref}
+
+X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
+
+.control
+let xs = vector(3) * 0.2 - 0.2
+let droops = vector(3)
+let corners = vector(3)
+let vref = @vvcref[dc]
+let k = 0
+
+* bottom, middle and top of the span
+while k < 3
+  let vset = vref + xs[k]
+  alter vvc dc = $&vset
+  ac dec 20 0.01 1k
+  let gain = db(v(outp) - v(outn))
+  let last = length(gain) - 1
+  let top_db = gain[last]
+  meas ac low_db find gain at=100
+  let droops[k] = top_db - low_db
+  let edge = top_db - 3
+  meas ac corner_hz when gain=edge cross=1
+  let corners[k] = corner_hz
+  print gain[0] gain[20] gain[40] gain[60] gain[80] top_db
+  destroy
+  let k = k + 1
+end
+
+* the largest drop from 1 kHz to 100 Hz, and the high-pass corners
+let lf_droop_db = vecmax(droops)
+let corner_bottom_hz = corners[0]
+let corner_middle_hz = corners[1]
+let corner_top_hz = corners[2]
+echo "lf_droop_db = $&lf_droop_db"
+echo "corner_bottom_hz = $&corner_bottom_hz"
+echo "corner_middle_hz = $&corner_middle_hz"
+echo "corner_top_hz = $&corner_top_hz"
+.endc
+.end
