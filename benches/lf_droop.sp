@@ -16,6 +16,7 @@ X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 let xs = vector(3) * 0.2 - 0.2
 let droops = vector(3)
 let corners = vector(3)
+let peaks = vector(3)
 let vref = @vvcref[dc]
 let k = 0
 
@@ -23,22 +24,24 @@ let k = 0
 while k < 3
   let vset = vref + xs[k]
   alter vvc dc = $&vset
-  ac dec 20 0.01 1k
+  ac dec 20 0.01 10k
   let gain = db(v(outp) - v(outn))
-  let last = length(gain) - 1
-  let top_db = gain[last]
+  meas ac top_db find gain at=1k
   meas ac low_db find gain at=100
   let droops[k] = top_db - low_db
+  let peaks[k] = vecmax(gain) - top_db
   let edge = top_db - 3
   meas ac corner_hz when gain=edge cross=1
   let corners[k] = corner_hz
-  print gain[0] gain[20] gain[40] gain[60] gain[80] top_db
   destroy
   let k = k + 1
 end
 
 * the largest drop from 1 kHz to 100 Hz, and the high-pass corners
 let lf_droop_db = vecmax(droops)
+* peaking above the 1 kHz gain, the servo loop's margin
+let lf_peak_db = vecmax(peaks)
+echo "lf_peak_db = $&lf_peak_db"
 let corner_bottom_hz = corners[0]
 let corner_middle_hz = corners[1]
 let corner_top_hz = corners[2]

@@ -1,12 +1,21 @@
 * rajvga gain cell 2
 .subckt rajvga_gain2 vdd vss inp inn outp outn vgexp iref2
 
-* reference 0.5 uA, split input tails 1 uA each
+* reference 0.5 uA, split input tails 0.625 uA each
 XPR1 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPR2 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPR3 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPR4 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPT11 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ split, so the degeneration drops no DC and the tails keep their VSD at ss_cold
 XPT12 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT13 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT14 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT15 sp iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPT21 sn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPT22 sn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT23 sn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT24 sn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPT25 sn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair
 XP11 dp inp sp vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ low VSG leaves the tails their VSD at 0.5 V in
@@ -19,7 +28,7 @@ XP23 dn inn sn vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200
 XP24 dn inn sn vdd sky130_fd_pr__pfet_01v8 W=100 L=2 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
 
 * source degeneration
-XRS sp sn vss sky130_fd_pr__res_high_po w=0.35 l=300 $ I_ref R_S/2 = 0.3 V of linear input
+XRS sp sn vss sky130_fd_pr__res_high_po w=0.35 l=480 $ I_ref R_S/2 = 0.3 V of linear input
 
 * diodes on a shifted source
 * They match the output pair's device and current density near mid-span, so the pair copies their large-signal
@@ -28,7 +37,7 @@ XN11 dp dp ds vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 p
 XN12 dp dp ds vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
 XN21 dn dn ds vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
 XN22 dn dn ds vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
-XRV ds vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ 90 kOhm at 2.25 uA, 0.2 V
+XRV ds vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kOhm at 1.28 uA, 0.2 V
 
 * output pair, 2 I_exp a side
 XQP1 op dp com vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58 $ as the diodes; their source shift gives the tail its VDS
@@ -40,9 +49,12 @@ XQN2 on dn com vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 
 XCP outp vbn op vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58 $ hold the output pair's VDS against its output conductance
 XCN outn vbn on vss sky130_fd_pr__nfet_01v8_lvt W=400 L=1 nf=1 ad=116.0 as=116.0 pd=800.58 ps=800.58
 
-* cascode bias, 0.25 uA
+* cascode bias, 0.03 uA
 XBP vbn iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBN vbn vbn ds vss sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA/sq of regular VT puts vbn 0.5 V above the diodes
+XBN1 vbn vbn bn_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series hold 5 uA/sq of regular VT, which puts vbn 0.5 V above the diodes
+XBN2 bn_1 vbn bn_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBN3 bn_2 vbn bn_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBN4 bn_3 vbn ds vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail master, I_exp/3
 XE ex vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
