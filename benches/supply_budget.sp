@@ -14,8 +14,10 @@ Xgain1 vdd_gain1 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
 Vprobe_gain1 vdd vdd_gain1 0
 Xgain2 vdd_gain2 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
 Vprobe_gain2 vdd vdd_gain2 0
-Xload vdd_load 0 outp_i outn_i rajvga_load
+Xload vdd_load 0 outp_i outn_i senp senn rajvga_load
 Vprobe_load vdd vdd_load 0
+Xservo vdd_servo 0 senp senn isv ofs_p ofs_n rajvga_servo
+Vprobe_servo vdd vdd_servo 0
 Xtmux vdd_tmux 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 Vprobe_tmux vdd vdd_tmux 0
 
@@ -40,7 +42,7 @@ while k < 2
   else
     set point = top
   end
-  foreach block bias vi core expmir gain1 gain2 load tmux
+  foreach block bias vi core expmir gain1 gain2 load servo tmux
     let current = i(vprobe_$block) * 1e6
     echo "i_{$block}_{$point}_ua = $&current"
   end
