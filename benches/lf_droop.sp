@@ -28,7 +28,7 @@ while k < 3
   let gain = db(v(outp) - v(outn))
   meas ac top_db find gain at=1k
   meas ac low_db find gain at=100
-  let droops[k] = top_db - low_db
+  let droops[k] = abs(top_db - low_db)
   let peaks[k] = vecmax(gain) - top_db
   let edge = top_db - 3
   meas ac corner_hz when gain=edge cross=1
@@ -37,7 +37,7 @@ while k < 3
   let k = k + 1
 end
 
-* the largest drop from 1 kHz to 100 Hz, and the high-pass corners
+* the largest distance of the 100 Hz gain from the 1 kHz gain, either way, and the high-pass corners
 let lf_droop_db = vecmax(droops)
 * peaking above the 1 kHz gain, the servo loop's margin
 let lf_peak_db = vecmax(peaks)
