@@ -46,6 +46,119 @@ while k < 2
     let current = i(vprobe_$block) * 1e6
     echo "i_{$block}_{$point}_ua = $&current"
   end
+
+* branches, each the sum of its devices' drain currents on the vdd side, in uA
+  let b = 0
+  foreach u 1 2 3 4 5
+    let b = b + @m.xbias.xpr{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_bias_pmos_reference_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4 5 6 7 8
+    let b = b + @m.xbias.xpv{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_bias_vc_stack_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4
+    let b = b + @m.xbias.xpg{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_bias_gain1_reference_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4 5
+    let b = b + @m.xbias.xpc{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_bias_ic_reference_{$point}_ua = $&bu"
+  let b = @m.xbias.xpa9.msky130_fd_pr__pfet_01v8[id]
+  foreach u 1 2 3 4 5
+    let b = b + @m.xbias.xpa{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_bias_squarer_a_input_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4
+    let b = b + @m.xbias.xpb{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_bias_squarer_b_input_{$point}_ua = $&bu"
+  let b = @m.xvi.xmb.msky130_fd_pr__pfet_01v8[id]
+  let bu = b * 1e6
+  echo "b_vi_tail_reference_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1a 1b 1c 1d 2a 2b 2c 2d
+    let b = b + @m.xvi.xmt{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_vi_pair_tails_{$point}_ua = $&bu"
+  let b = @m.xvi.xmlp.msky130_fd_pr__pfet_01v8[id] + @m.xvi.xmlo.msky130_fd_pr__pfet_01v8[id]
+  let bu = b * 1e6
+  echo "b_vi_output_mirror_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3
+    let b = b + @m.xexpmir.xpe{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_expmir_iexp_master_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 12 22 32
+    let b = b + @m.xexpmir.xpm{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_expmir_scd_master_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 12 22 32
+    let b = b + @m.xexpmir.xpc{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_expmir_scd_copy_{$point}_ua = $&bu"
+  let b = @m.xexpmir.xfa.msky130_fd_pr__nfet_01v8[id] + @m.xexpmir.xfc.msky130_fd_pr__nfet_01v8[id]
+  let bu = b * 1e6
+  echo "b_expmir_followers_{$point}_ua = $&bu"
+  let b = i(vprobe_gain1)
+  foreach u 1 2 3 4 5 6 7 8 9 10 11 12
+    let b = b - @m.xgain1.xe{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_gain1_diodes_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4 5 6 7 8 9 10 11 12
+    let b = b + @m.xgain1.xe{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_gain1_output_tail_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4
+    let b = b + @m.xgain2.xpr{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_gain2_reference_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 11 12 13 14 15 21 22 23 24 25
+    let b = b + @m.xgain2.xpt{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_gain2_input_tails_{$point}_ua = $&bu"
+  let b = @m.xgain2.xbp.msky130_fd_pr__pfet_01v8[id] + @m.xgain2.xe.msky130_fd_pr__pfet_01v8[id]
+  let bu = b * 1e6
+  echo "b_gain2_cascode_bias_and_tail_master_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4 5 6
+    let b = b + @m.xgain2.xcp{$u}.msky130_fd_pr__pfet_01v8[id] + @m.xgain2.xcn{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_gain2_dc_sources_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4 5
+    let b = b + @m.xservo.xpr{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_servo_reference_{$point}_ua = $&bu"
+  let b = @m.xservo.xpt1.msky130_fd_pr__pfet_01v8[id] + @m.xservo.xpt2.msky130_fd_pr__pfet_01v8[id]
+  let bu = b * 1e6
+  echo "b_servo_corrector_tail_{$point}_ua = $&bu"
   let total = -i(vdd) * 1e6
   echo "i_total_{$point}_ua = $&total"
   let k = k + 1

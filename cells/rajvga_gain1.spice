@@ -26,29 +26,49 @@ XM24 dn inn sn vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1.5 nf=1 ad=29 as=29 pd=2
 XRS1 sp tail vss sky130_fd_pr__res_high_po w=0.35 l=83 $ R_S 83 kOhm
 XRS2 sn tail vss sky130_fd_pr__res_high_po w=0.35 l=83
 
-* diodes on a shifted source, eight lvt units a side (W/L 800)
-* 1.2 uA at an inversion coefficient near 0.02 keeps them exponential. lvt's low VSG holds dp near 0.86 V at
-* ss_cold, so the input pair keeps 0.3 V of VDS at 1.0 V of input common mode.
-XD11 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ body on vdd, as the output pair's
-XD12 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD13 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD14 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD15 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD16 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD17 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD18 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD21 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD22 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD23 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD24 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD25 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD26 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD27 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XD28 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* diodes on a shifted source, sixteen lvt units a side (W/L 1600)
+* At 1.2 uA their inversion coefficient is near 0.13 at 0 C, so their slope stays within about 12% of the
+* weak-inversion output pair's, and the copy adds little third harmonic at the bottom of the span, where the
+* input swing is largest. At W/L 800 they sat in moderate inversion (gm/ID 24.6 against 30.1 of the output
+* pair at ss_cold_rlow) and the copy alone gave 0.64% of HD3 there. Much wider, they fall under 4 U_T of VSD at
+* ff_hot and stop acting as diodes. lvt's low VSG holds dp near 0.86 V at ss_cold, so the input pair keeps
+* 0.3 V of VDS at 1.0 V of input common mode.
+XDP1 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ body on vdd, as the output pair's
+XDP2 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP3 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP4 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP5 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP6 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP7 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP8 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP9 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP10 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP11 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP12 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP13 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP14 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP15 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP16 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN1 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN2 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN3 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN4 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN5 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN6 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN7 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN8 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN9 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN10 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN11 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN12 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN13 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN14 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN15 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN16 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XRV vdd vs vss sky130_fd_pr__res_high_po w=0.35 l=125 $ 125 kOhm at 2.4 uA, 0.3 V: the output tail's VSD, 0.36 V at ss_cold
 
 * output pair, sixteen lvt units a side (W/L 3200)
-* Four times the diodes' W/L, because com sits up to 0.1 V below vs; short L lowers VT.
+* Twice the diodes' W/L, because com sits up to 0.1 V below vs; short L lowers VT.
 XOP1 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XOP2 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XOP3 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -103,8 +123,8 @@ XE11 com vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=2
 XE12 com vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * interstage loads
-XRP outp cm vss sky130_fd_pr__res_high_po w=0.35 l=505 $ R_int 505 kOhm: A1 = (4 I_exp / 2.4 uA) R_int / R_S
-XRN outn cm vss sky130_fd_pr__res_high_po w=0.35 l=505
+XRP outp cm vss sky130_fd_pr__res_high_po w=0.35 l=900 $ R_int 900 kOhm: A1 = k (4 I_exp / 2.4 uA) R_int / R_S, k near 1.1 (the diodes' slope); the gain keeps the input small at the bottom of the span
+XRN outn cm vss sky130_fd_pr__res_high_po w=0.35 l=900
 
 * output sinks
 * The loads' centre tap drives a degenerated diode that masters the sinks at 20:1 in both W/L and resistance,

@@ -17,15 +17,18 @@ XPB1 nb isv pb_1 vdd sky130_fd_pr__pfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.
 XPB2 pb_1 isv pb_2 vdd sky130_fd_pr__pfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPB3 pb_2 isv pb_3 vdd sky130_fd_pr__pfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPB4 pb_3 isv vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNB nb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 times the tail stack's W/L
+XNB nb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 384 times the tail stack's W/L
 
-* sense tail, about 0.1 nA
-* The sense pair's gm sets the loop's corner, 11 Hz at the top of the span, with 16 pF. Only the integrator's
+* sense tail, about 0.065 nA, six units in series
+* The sense pair's gm sets the loop's corner, 13 to 26 Hz at the top of the span and 1.0 to 1.4 Hz at the bottom
+* over the five corners, with 16 pF; at 0.1 nA the top reached 37 Hz with gain1 at R_int 900 kOhm. Only the integrator's
 * own current is this small, and its leakage at 70 C stays far below it.
 XNT1 ts nb nt_1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNT2 nt_1 nb nt_2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNT3 nt_2 nb nt_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNT4 nt_3 nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNT4 nt_3 nb nt_4 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNT5 nt_4 nb nt_5 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNT6 nt_5 nb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sense pair on the load taps
 XSP cp senp ts vss sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so the sources sit low and cp keeps 0.25 V of VDS at ss_cold

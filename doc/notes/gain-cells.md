@@ -1,15 +1,15 @@
 # Gilbert cells
 
 Each cell is a source-degenerated input pair feeding diodes, whose voltages drive an output pair with a tail
-copied from vgexp. The diodes and the output pair share device type, length and, at the bottom of the span,
-current density, so the output pair copies the input pair's current ratio. A DC path of the same current as the
+copied from vgexp. The diodes and the output pair share device type and run in or near weak inversion, so the
+output pair copies the input pair's current ratio (in gain1 raised to a power near 1.1, see "The lean gain1"). A DC path of the same current as the
 tail takes the output pair's bias out of the loads, so the loads carry signal only and the output common mode
 stays put over the span.
 
 | cell | input pair | linear input a = I_ref R_S | output pair and tail | load | DC path |
 |---|---|---|---|---|---|
-| rajvga_gain1 | nfet_01v8_lvt, 4 uA tail, R_S = 50 kOhm a side to one tail | 0.2 V | pfet_01v8 L=0.35 with cascodes, 8 I_exp | R_int = 300 kOhm a side | lvt sinks mastered from the loads' centre tap |
-| rajvga_gain2 | pfet_01v8, two 1 uA tails, R_S = 300 kOhm between the sources | 0.3 V (I_ref R_S/2) | nfet_01v8_lvt with cascodes, 4 I_exp | R_out = 640 kOhm a side (rajvga_load) | pfet_01v8 copies of 2 I_exp a side from vgexp |
+| rajvga_gain1 | nfet_01v8_lvt, 2.4 uA tail from a 0.4 uA reference, R_S = 83 kOhm a side to one tail | 0.2 V | pfet_01v8_lvt W/L 3200 a side with pfet_01v8 cascodes, 4 I_exp | R_int = 900 kOhm a side | degenerated lvt sinks mastered from the loads' centre tap |
+| rajvga_gain2 | pfet_01v8, two 0.625 uA tails from a 0.5 uA reference, R_S = 480 kOhm between the sources | 0.3 V (I_ref R_S/2) | nfet_01v8_lvt with cascodes, 4 I_exp | R_out = 640 kOhm a side (rajvga_load), tapped at the middle for the DC servo | pfet_01v8 copies of 2 I_exp a side from vgexp |
 
 ## Gain law for the model
 
@@ -18,7 +18,7 @@ input devices, about 2 n U_T (70 mV). I_tail/I_ref and R_L/R_S are ratios of lik
 gain with temperature, by an estimated 0.5 dB in gain1 and 0.4 dB in gain2 over 0 to 70 C. The modulation of the input pair,
 m = v_in/(a + b), reappears unchanged at the output, so a cell's third harmonic is about (b/(a + b)) m^2/12.
 
-Neither cell carries an expansion. Over I_exp = 0.16 to 0.72 uA (13.06 dB, twice that in the chain), gain1 rises
+Neither cell carries an expansion. With the first gain1 (its diodes pfet_01v8 of L=0.35), over I_exp = 0.16 to 0.72 uA (13.06 dB, twice that in the chain), gain1 rises
 by 11.32 dB and gain2 by 12.26 dB at tt, from the design deck of the chain with an ideal I_exp master outside the
 project (schematic). The loss is nearly a fixed fraction of the dB, so it shrinks the range and leaves gain_lin
 alone. Most of gain1's part is the fall of the short pfet's gm/ID from 28.5 at 0.1 uA to 25.1 at 0.75 uA of
@@ -41,21 +41,54 @@ about 2 dB at the top. PMOS cascodes with their wells at their sources (gain1) a
 output pairs' VDS.
 
 With diodes in moderate inversion against a weak-inversion output pair, the output stage did not copy the input
-ratio at large swing, and the bottom of the span gave -41.0 dB at tt. The diodes are now the output pair's device
-at its current density at the bottom of the span, which gives -54.9 dB there and -45.3 dB at ss_cold_rlow, where
+ratio at large swing, and the bottom of the span gave -41.0 dB at tt. The first gain1's diodes were then made the
+output pair's device at its current density at the bottom of the span, which gave -54.9 dB there and -45.3 dB at ss_cold_rlow, where
 the converter puts the bottom of the span lowest (thd_bottom in `signoff run signoff/rajvga.toml`, extracted core,
 the cells from their schematics). Such diodes leave the tail no VSD,
-so they sit on a shared source resistor (0.37 V in gain1, 0.2 V in gain2), which carries no signal.
+so they sit on a shared source resistor (0.37 V in the first gain1, 0.3 V in the present one, 0.2 V in gain2), which carries no signal.
 
 The noise first reached 32 uVrms at the top, mostly flicker of small diodes and sinks and the thermal noise of
-gain1's diodes, sinks and output pair. Larger diodes and sinks removed the flicker. gain1 now runs 4 uA of
-reference and a tail of 8 I_exp, and gain2's share falls with gain1's gain. Each of these thermal terms scales as
-(a + b)/sqrt(I), so the linear input range is paid for in current.
+gain1's diodes, sinks and output pair. Larger diodes and sinks removed the flicker. Each of these thermal terms
+scales as (a + b)/sqrt(I), so the linear input range is paid for in current.
 
 gain2's PMOS tails lost their VSD at ss_cold when the interstage common mode reached 0.53 V at 2.4 times the top
 of the span. A wider input pair, wider tails and a lower-VGS sink master gave them 50 mV above VDSAT there.
 
 A pfet_01v8 of W=1200 L=0.35 has no model bin in the kit, so the short devices are repeated W=300 units.
 
-At 1.0 V of input common mode and ss_cold, gain1's input pair runs out of VDS and the chain loses 6.4 dB, because
-the diodes' source shift lowers the pair's drains. The input common mode of 0.6 and 0.75 V holds.
+## The lean gain1
+
+The first gain1 ran a 4 uA tail copied 1:1 from 4 uA of reference, and 64 diode devices a side of W=300 L=0.35,
+33,800 um2 of gate in all. At 1.0 V of input common mode and ss_cold its input pair ran out of VDS and the chain
+lost 6.4 dB, because the diodes' source shift lowered the pair's drains.
+
+gain1 now takes a 0.4 uA reference and copies it 1:6 into a 2.4 uA tail, with R_S = 83 kOhm so that the linear
+input stays at 0.2 V. The diodes and the output pair are pfet_01v8_lvt, whose low VSG holds the input pair's
+drains near 0.86 V at ss_cold, so the input pair keeps 0.3 V of VDS at 1.0 V of input common mode. The output
+tail is 4 I_exp, and degenerated sinks take 20/41 of it a side. Its gate area is 10,040 um2 (`python3
+doc/cell_area.py`).
+
+With the diodes at W/L 800 (eight W=100 L=1 units a side) and R_int = 505 kOhm, the whole `signoff run
+signoff/rajvga.toml` missed thd_bottom at ss_cold_rlow, -38.08 dB against -40 dB (-43.66 dB at ff_hot, -47.33 dB
+at tt). A design deck that reads the cell's branch currents at the bottom of the span at ss_cold_rlow found
+0.41% of HD3 in the input pair's difference current and 1.06% in the output pair's: the copy added the larger
+part, and it compressed. The diodes ran at gm/ID 24.6 against 30.1 of the output pair, so the output pair raised
+the diodes' current ratio to a power near 1.2. These were tried, each from `signoff sim signoff/rajvga.toml
+thd_low noise thd gain_law --corner C --samples 0`:
+
+| attempt | thd_bottom, worst (dB) | noise at ff_hot_rhigh (uVrms) | gain_range at ff_hot_rhigh (dB) | kept |
+|---|---|---|---|---|
+| output pair at L=1, same W/L | -38.1 (ss_cold_rlow) | not run | not run | no: the copy is no better |
+| output pair at the diodes' current density at the bottom (W/L 230 a side), R_int 600 kOhm | -45.8 (ss_cold_rlow) | 25.8 | 20.23 | no: at the top the output pair reaches moderate inversion and its noise and the gain's top fall |
+| R_int 700 kOhm, diodes as they were | -42.4 (ss_cold_rlow) | 21.9 | 20.75 | no |
+| diodes W/L 4800 at L=0.5, R_int 700 kOhm | -44.1 (ff_hot) | 32.3 | 20.77 | no: at ff_hot the diodes sit at 34 mV of VSD and leave the exponential law |
+| output pair at the diodes' density at L=2 (W/L 230 a side), R_int 700 kOhm | -47.4 (ss_cold_rlow) | 25.0 | 20.17 | no: noise at its 25 uVrms aim |
+| diodes W/L 1600 at L=1, R_int 700 kOhm | -43.6 (ss_cold_rlow) | 22.7 | 20.76 | no |
+| diodes W/L 1600 at L=1, R_int 800 kOhm | -45.0 (ss_cold_rlow) | 22.3 | 20.70 | no: thd_bottom and lf_droop (0.46 dB) at their edges |
+| diodes W/L 1600 at L=1, R_int 900 kOhm, the servo's sense tail at 2/3 | -46.2 (ss_cold_rlow) | 22.0 | 20.64 | yes |
+
+The kept cell gives gain1 more gain, about 5 dB, so the chain's input at the bottom of the span is smaller for the
+same 200 mVpp out, and the wider diodes bring their slope within about 12% of the output pair's. The chain's
+gain at the bottom of the span is now 3 to 8 dB rather than about 0 dB. The larger gain raised the DC servo's loop
+corner, and lf_droop reached 0.56 dB at ss_cold_rlow, so the servo's sense tail went from 0.1 to about 0.065 nA.
+The gain range at ff_hot_rhigh fell from 20.87 to 20.64 dB, still above its 20 dB.
