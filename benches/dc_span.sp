@@ -25,5 +25,12 @@ let dc_bottom_mv = out_mv[0]
 echo "dc_change_mv = $&dc_change_mv"
 echo "dc_top_mv = $&dc_top_mv"
 echo "dc_bottom_mv = $&dc_bottom_mv"
+
+* output common mode over the span, for the pin table
+let out_cm = (v(outp) + v(outn)) / 2
+let out_cm_min_v = vecmin(out_cm)
+let out_cm_max_v = vecmax(out_cm)
+echo "out_cm_min_v = $&out_cm_min_v"
+echo "out_cm_max_v = $&out_cm_max_v"
 .endc
 .end

@@ -516,25 +516,44 @@ def settle_time(time, gain_db, start, end):
     return float(t[k] + weight * (t[k + 1] - t[k]) - start), final
 
 
-def run_settle(folder):
-    # columns: time, vc - vcref, input, output; one file for each sign of the input
-    positive = read_table(os.path.join(folder, "settle_pos.txt"), 4)
-    negative = read_table(os.path.join(folder, "settle_neg.txt"), 4)
-    time = positive[:, 0]
-    if len(negative) != len(positive) or np.max(np.abs(negative[:, 0] - time)) > 1e-12:
-        raise MeasureError("the two runs are not on one time grid")
-    check_sweep(time)
-    if np.any(positive[:, 2] <= 0) or np.any(negative[:, 2] >= 0):
-        raise MeasureError("the input does not change sign between the runs")
+SETTLE_RUNS = ("sin_pos", "sin_neg", "cos_pos", "cos_neg")
+SETTLE_QUADRATURE = 0.01
+# the cosine starts with a step at t = 0, which the chain has long settled from by the first edge of vc
+SETTLE_START_S = 50e-6
 
-    # differential gain from the difference of the runs, which cancels the output offset
-    gain = (positive[:, 3] - negative[:, 3]) / (positive[:, 2] - negative[:, 2])
+
+def run_settle(folder):
+    # columns: time, vc - vcref, input, output; a sine and a cosine run, each with both signs of the input
+    runs = {name: read_table(os.path.join(folder, f"settle_{name}.txt"), 4) for name in SETTLE_RUNS}
+    time = runs["sin_pos"][:, 0]
+    for name, table in runs.items():
+        if len(table) != len(time) or np.max(np.abs(table[:, 0] - time)) > 1e-12:
+            raise MeasureError("the runs are not on one time grid")
+        if np.max(np.abs(table[:, 1] - runs["sin_pos"][:, 1])) > 1e-3:
+            raise MeasureError("the control differs between the runs")
+    check_sweep(time)
+    kept = time >= SETTLE_START_S
+    if np.count_nonzero(kept) < 3:
+        raise MeasureError(f"the record ends before {SETTLE_START_S * 1e6:g} us")
+    time = time[kept]
+    runs = {name: table[kept] for name, table in runs.items()}
+
+    # half the difference of the signs cancels the output offset; sine and cosine give the amplitude
+    halves = {}
+    for wave in ("sin", "cos"):
+        positive, negative = runs[f"{wave}_pos"], runs[f"{wave}_neg"]
+        scale = np.max(np.abs(positive[:, 2]))
+        if scale <= 0 or np.max(np.abs(positive[:, 2] + negative[:, 2])) > SETTLE_QUADRATURE * scale:
+            raise MeasureError(f"the {wave} input does not change sign between the runs")
+        halves[wave] = ((positive[:, 2] - negative[:, 2]) / 2, (positive[:, 3] - negative[:, 3]) / 2)
+    amplitude_in = np.hypot(halves["sin"][0], halves["cos"][0])
+    if np.ptp(amplitude_in) > SETTLE_QUADRATURE * np.mean(amplitude_in):
+        raise MeasureError("the sine and cosine inputs are not in quadrature")
+    gain = np.hypot(halves["sin"][1], halves["cos"][1]) / amplitude_in
     if np.any(gain <= 0):
         raise MeasureError("the gain is not positive over the record")
     gain_db = 20 * np.log10(gain)
-    up, down = step_times(time, positive[:, 1])
-    if np.max(np.abs(negative[:, 1] - positive[:, 1])) > 1e-3:
-        raise MeasureError("the control differs between the runs")
+    up, down = step_times(time, runs["sin_pos"][:, 1])
 
     # from each edge's middle to the next edge, less a guard before it
     settle_up, high = settle_time(time, gain_db, up, down - SETTLE_GUARD_S)

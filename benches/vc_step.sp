@@ -2,14 +2,19 @@
 .include rajvga.spice
 .include benches/pins.spice
 .param vin = 5m
+.param tone = 10k
 
-* DC differential input, 1 kOhm a side
-* The chain is DC-coupled, so a DC input shows the gain at every instant. The deck runs twice with the input's
-* sign swapped, and the post takes the difference, which cancels the output offset and whatever the tails' step
-* puts on the output by itself.
+* 10 kHz differential input, 1 kOhm a side, in four runs: sine and cosine, each of both signs
+* The DC servo makes the chain a high-pass below about 26 Hz, so a DC input no longer shows the gain. The sine
+* and cosine runs give the output's instantaneous amplitude, sqrt(a^2 + b^2), whatever the chain's phase, and
+* the difference of the two signs cancels the output offset and whatever the tails' step puts on the output by
+* itself. The tone starts at t = 0, and the servo's slow answer to its start stays on the output as a near-DC
+* term of f_c/f of the amplitude: at 10 kHz that is 0.3% or less, 0.02 dB, against 0.2 dB at 1 kHz.
+.param phase = 0
+.param polarity = 1
 Vcm cm 0 0.75
-Vinp inp_s cm DC {vin/2}
-Vinn inn_s cm DC {-vin/2}
+Binp inp_s cm V = polarity * vin / 2 * sin(2 * pi * tone * time + phase) * (time > 0)
+Binn inn_s cm V = -polarity * vin / 2 * sin(2 * pi * tone * time + phase) * (time > 0)
 XRinp inp_s inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn inn_s inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 
@@ -20,25 +25,28 @@ X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
 .control
 set wr_singlescale
+let runs = 0
 
-* input positive
-tran 0.1u 1.1m 0 1u
-linearize v(vc) v(vcref) v(inp) v(inn) v(outp) v(outn)
-let control = v(vc) - v(vcref)
-let input = v(inp) - v(inn)
-let output = v(outp) - v(outn)
-wrdata settle_pos.txt control input output
-
-* input negative
-let flipped = -@vinp[dc]
-alter vinp dc = $&flipped
-let flipped = -@vinn[dc]
-alter vinn dc = $&flipped
-tran 0.1u 1.1m 0 1u
-linearize v(vc) v(vcref) v(inp) v(inn) v(outp) v(outn)
-let control = v(vc) - v(vcref)
-let input = v(inp) - v(inn)
-let output = v(outp) - v(outn)
-wrdata settle_neg.txt control input output
+* sine positive, sine negative, cosine positive, cosine negative
+foreach name sin_pos sin_neg cos_pos cos_neg
+  if runs = 1 or runs = 3
+    alterparam polarity = -1
+  else
+    alterparam polarity = 1
+  end
+  if runs >= 2
+    alterparam phase = 1.5707963267948966
+  else
+    alterparam phase = 0
+  end
+  reset
+  tran 0.1u 1.1m 0 1u
+  linearize v(vc) v(vcref) v(inp) v(inn) v(outp) v(outn)
+  let control = v(vc) - v(vcref)
+  let input = v(inp) - v(inn)
+  let output = v(outp) - v(outn)
+  wrdata settle_{$name}.txt control input output
+  let runs = runs + 1
+end
 .endc
 .end

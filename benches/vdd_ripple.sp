@@ -2,13 +2,16 @@
 .include rajvga.spice
 .include benches/pins.spice
 
+* control point, vc - vcref (top of the span unless --at sets it)
+.param vcpoint = 0.2
+
 * differential 1 kHz source, 1 kOhm a side, amplitude set from the AC gain
 Vcm cm 0 0.75
 Vinp inp_s cm DC 0 AC 0.5 SIN(0 1m 1k)
 Vinn inn_s cm DC 0 AC -0.5 SIN(0 -1m 1k)
 XRinp inp_s inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn inn_s inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
-Vvc vc_s 0 {vcref+0.2}
+Vvc vc_s 0 {vcref+vcpoint}
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
@@ -17,7 +20,7 @@ set wr_singlescale
 let rail = @vdd[dc]
 set rail_v = $&rail
 
-* input for 200 mVpp differential out at the top
+* input for 200 mVpp differential out at the control point
 ac lin 1 1k 1k
 let gain = mag(v(outp) - v(outn))
 let amplitude = 0.05 / gain

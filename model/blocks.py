@@ -212,8 +212,13 @@ wrdata chain_noise.txt inoise_spectrum
 .endc
 """
 
+# gain1 with the DC servo's sense inputs tied together: the servo then holds its corrector balanced, as in use,
+# but no longer takes the DC of the output away, so a DC sweep shows the cell's own transfer
+GAIN1_SERVO_HELD = GAIN1.replace("Xservo vdd 0 senp senn ", "Xservo vdd 0 senp senp ")
+assert GAIN1_SERVO_HELD != GAIN1
+
 # records only: each cell's DC transfer, differential input swept about its common mode
-DECKS["gain1_dc"] = CONVERTER_DRIVEN + GAIN1 + """\
+DECKS["gain1_dc"] = CONVERTER_DRIVEN + GAIN1_SERVO_HELD + """\
 Vcm cm 0 0.75
 Vinp inp cm DC 0
 Einn inn cm inp cm -1

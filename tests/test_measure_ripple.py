@@ -60,21 +60,16 @@ def test_worst_ripple_in_either_order(tmp_path, monkeypatch, capsys, low, high):
 
 # inputs that must fail
 
-def test_missing_record_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("record_10k, message", [(None, "no such file"),
+                                                ("0.010 0.0\n0.011 nan?\n0.012 0.0\n", "not a number")])
+def test_missing_or_garbled_record_fails(tmp_path, monkeypatch, capsys, record_10k, message):
     write_record(tmp_path / "ripple_100.txt", 100.0, 1e-3, 20e-3, 10001)
+    if record_10k is not None:
+        (tmp_path / "ripple_10k.txt").write_text(record_10k)
     status, figures, error = run_ripple(tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "gain_vdd_sens_db" not in figures
-    assert "no such file" in error
-
-
-def test_garbled_record_fails(tmp_path, monkeypatch, capsys):
-    write_record(tmp_path / "ripple_100.txt", 100.0, 1e-3, 20e-3, 10001)
-    (tmp_path / "ripple_10k.txt").write_text("0.010 0.0\n0.011 nan?\n0.012 0.0\n")
-    status, figures, error = run_ripple(tmp_path, monkeypatch, capsys)
-    assert status == 1
-    assert "gain_vdd_sens_db" not in figures
-    assert "not a number" in error
+    assert message in error
 
 
 def test_short_record_fails(tmp_path, monkeypatch, capsys):
