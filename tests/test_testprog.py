@@ -125,7 +125,7 @@ def test_figures_in_full_precision():
 def test_intercept_out_of_its_window_fails_alone(capsys):
     status, figures, output = run(capsys, "intercept_high.csv")
     assert status == 1
-    assert figures["intercept"] == (pytest.approx(0.42, abs=1e-4), "FAIL")
+    assert figures["intercept"] == (pytest.approx(0.46, abs=1e-4), "FAIL")
     assert [name for name, (_, verdict) in figures.items() if verdict == "FAIL"] == ["intercept"]
 
 

@@ -51,7 +51,7 @@ CASES = {
     "bow_6pct.csv": table(X10, bowed(X10, 0.10)),
     "worst_first.csv": table(X10, bumped(1.04, 1.01)),
     "worst_last.csv": table(X10, bumped(1.01, 1.04)),
-    "intercept_high.csv": table(X10, exact(X10, intercept=0.42)),
+    "intercept_high.csv": table(X10, exact(X10, intercept=0.46)),
     "folded_06.csv": table(X10, folded(X10)),
     "unit_ma.csv": table(X10, exact(X10) / 1000, header="control (V),pad current (mA)"),
     "unit_a_as_ua.csv": table(X10, exact(X10) * 1e-6),

@@ -30,10 +30,10 @@ parentheses, and one row for each step in the order of the plan. Lines that begi
 ```
 # part 17, wafer 3
 control (V),pad current (uA)
--0.2000,0.16071
--0.1800,0.17394
+-0.2000,0.16102
+-0.1800,0.17194
 ...
-0.2000,0.72412
+0.2000,0.72472
 ```
 
 The control column is vc - vcref in V and the current column is the current out of tpad in uA. The program
@@ -50,16 +50,16 @@ python3 -m testprog part17.csv --ic 1.0
 ```
 
 It prints the part, I_C, one line for each figure with its limits and verdict, then PASS or FAIL. The example
-below is the pad current of the testpad bench at tt with tpad at 0.5 V (`signoff sim signoff/rajvga.toml testpad
---corner tt --samples 0`, extracted core, other blocks from their schematics).
+below is the pad current of the testpad bench at tt with tpad at 0.5 V, from the testpad run of `signoff run
+signoff/rajvga.toml` on the final circuit (extracted core, other blocks from their schematics).
 
 ```
 part = part17.csv
 ic = 1 uA
-slope = 33.63 dB/V (at least 27.5) pass
-intercept = 0.3488 uA (0.3 to 0.39) pass
+slope = 33.6 dB/V (at least 27.5) pass
+intercept = 0.3493 uA (0.3 to 0.43) pass
 conformity = 4.292 % (at most 6) pass
-span = 13.08 dB (at least 11) pass
+span = 13.07 dB (at least 11) pass
 PASS
 ```
 
@@ -90,10 +90,10 @@ beside it. A figure without a limit, or a key the program does not know, makes t
 
 | figure | 1.0 uA | 0.6 uA |
 |---|---|---|
-| slope (dB/V) | at least 27.5 | at least 36 |
-| intercept (uA) | 0.30 to 0.39 | 0.11 to 0.165 |
-| conformity (%) | at most 6 | at most 13.5 |
-| span (dB) | at least 11 | at least 8 |
+| slope (dB/V) | at least 27.5 | at least 30.5 |
+| intercept (uA) | 0.30 to 0.43 | 0.10 to 0.195 |
+| conformity (%) | at most 6 | at most 25.5 |
+| span (dB) | at least 11 | at least 7 |
 
 At 1.0 uA the conformity and the span are the specification's converter row (within 6% of a fitted exponential
 over at least 11 dB), and the slope follows from 11 dB over 0.4 V. The specification binds its rows over the span
@@ -105,21 +105,24 @@ ff_hot_rhigh. The mismatch shifts come from the conv_law samples of `signoff run
 used the extracted core and the other blocks from their schematics. The crossings of `benches/crossings/` were not
 run for these limits, and neither were shifts of ibias or of I_C from the tester.
 
+The screens at 0.6 uA are wide because one of the 10 samples (sample 9) gives a conformity of 11.7% at 0.6 uA,
+against 2.2% at tt, and the rule doubles that shift; at 1.0 uA the same sample gives 5.03%.
+
 ## Check against the testbench
 
 The bench testprog runs the testpad deck and passes the pad current at tpad = 0.5 V through the program's
 `analyse`, beside the same fit on the I_exp master (the figures of conv_law). Its rows hold the differences to
-what a 3% pad error allows, and `signoff sim signoff/rajvga.toml testprog --corner C --samples 0` gave these
-(extracted core, other blocks from their schematics).
+what a 3% pad error allows, and the testprog rows of `signoff run signoff/rajvga.toml` gave these on the final
+circuit (extracted core, other blocks from their schematics).
 
 | figure | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh |
 |---|---|---|---|---|---|---|
-| slope, pad (dB/V) | | 33.63 | 32.09 | 35.75 | 39.77 | 28.48 |
-| intercept, pad (uA) | | 0.3488 | 0.3427 | 0.3540 | 0.3412 | 0.3559 |
-| conformity, pad (%) | | 4.292 | 3.805 | 4.584 | 5.219 | 3.219 |
-| testprog_slope, difference (%) | at most 6.9 | 0.012 | 0.0066 | 0.018 | 0.0066 | 0.017 |
-| testprog_intercept, difference (%) | at most 3.1 | 0.036 | 0.017 | 0.056 | 0.017 | 0.056 |
-| testprog_err, difference (points) | at most 8.8 | 0.0008 | 0.0005 | 0.0018 | 0.0008 | 0.0012 |
+| slope, pad (dB/V) | | 33.60 | 32.10 | 35.68 | 39.78 | 28.43 |
+| intercept, pad (uA) | | 0.3494 | 0.3431 | 0.3546 | 0.3416 | 0.3565 |
+| conformity, pad (%) | | 4.291 | 3.836 | 4.563 | 5.265 | 3.206 |
+| testprog_slope, difference (%) | at most 6.9 | 0.012 | 0.0066 | 0.016 | 0.0065 | 0.016 |
+| testprog_intercept, difference (%) | at most 3.1 | 0.036 | 0.017 | 0.056 | 0.017 | 0.055 |
+| testprog_err, difference (points) | at most 8.8 | 0.0008 | 0.0005 | 0.0013 | 0.0008 | 0.0009 |
 
 ## Tests
 
