@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan later added R11 and R12. A review of the first cut, which ran the benches at the
 crossings of the specification's ranges and at the edges of its use, added R13 to R21. The model and the
-datasheet's runs added R22 and R23. The runs of R1 to R12 are
+datasheet's runs added R22 and R23. A review of the signed-off design, by the specification's owner and a reviewer
+who had no part in the design, added R24 to R29 and the cases found sound in S2. The runs of R1 to R12 are
 those of the first cut. Where a later row changed the design, it says so, and the current figures are in the rows
-R13 to R21 and in the README. Each row gives the failing case, its severity, the fix, and
+R24 to R29, in S2 and in the README. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
 schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``signoff run signoff/rajvga.toml``.
 
@@ -122,8 +123,9 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
        at five corners in CI. The window is re-centred with 0.05 I_C more into squarer A. The aim of 5% and
        11.5 dB was not reached after three values of c and a scan of the B input and G, and stands in
        ``signoff/pending``.
-     - ``signoff run signoff/rajvga.toml`` (extracted core): conv_err at most 5.22% (ss_cold_rlow), conv_span at
-       least 11.20 dB (ff_hot_rhigh). The crossing corners outside CI are in the crossings table of the README.
+     - ``signoff run signoff/rajvga.toml`` (extracted core), on the final circuit: conv_err at most 5.27%
+       (ss_cold_rlow), conv_span at least 11.18 dB (ff_hot_rhigh). The crossing corners outside CI are in the
+       crossings table of the README.
    * - R14
      - THD under mismatch at fs, 1.62 V, 70 C reached -39.9 dB, because gain2's undegenerated input took about
        16 mV peak at the top of the span.
@@ -205,8 +207,7 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - At 1.98 V the supply power at the top of the span is 95.3 uW (ff_hot) and 91.9 uW (ff_hot_rhigh), because
        the supply current barely falls as vdd rises.
      - degrades use, outside the binding row
-     - None yet. The specification binds power at tt, where it is 84.1 uW. Holding 90 uW at 1.98 V needs the
-       supply current under 45.5 uA, 2.6 uA less than at ff_hot. The case stands in ``signoff/pending``.
+     - None at first. The specification binds power at tt, where it was 84.1 uW. The case is closed by R24.
      - ``signoff sim signoff/rajvga.toml power --corner C --samples 0`` at ss_cold, ff_hot, ss_cold_rlow and
        ff_hot_rhigh: 73.5, 95.3, 76.5 and 91.9 uW.
    * - S1
@@ -218,3 +219,85 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - powerup (10 us ramp, tm low and high): every loop within 0.063 mV of its operating point 1 ms later at the
        five corners, settled within 88 us, idle supply current 38.1 to 40.0 uA. The other cases were not rerun on
        this design.
+   * - R24
+     - Power at the top of the span at 1.98 V: 95.3 uW at ff_hot and 91.9 uW at ff_hot_rhigh (84.1 uW at tt). By
+       block at tt: bias 8.7 uA, vi 4.5, expmir 13.2 (6.0 in the two follower sinks), gain1 10.0, gain2 7.5, load
+       0.9, pins 2.0. gain1's 4 uA tail cost 8 uA, because its reference was copied 1:1, and gain2's 2 uA of tails
+       likewise.
+     - breaks the product's headline over its rail
+     - References at a fraction of what they set: gain1's 2.4 uA tail from 0.4 uA (1:6), gain2's two 0.625 uA tails
+       from one 0.5 uA reference, the PMOS reference of rajvga_bias at 0.5 uA. Follower sinks from 3 to 1 uA each,
+       with the summing-node capacitors resized to keep mirror_pm. Each branch's reason stands beside its devices,
+       and the README and the datasheet give the current budget. The note "Supply power at 1.98 V" gives the
+       steps.
+     - Project row power_rail at the five corners, ``signoff run signoff/rajvga.toml``: 57.9, 50.5, 65.9, 52.7 and
+       63.4 uW at tt, ss_cold, ff_hot, ss_cold_rlow and ff_hot_rhigh; 50.5 to 64.6 uW at the five crossings
+       (``signoff sim benches/crossings/crossings.toml power --corner C --samples 0``). Supply current at the top
+       of the span 31.2 to 33.3 uA (``signoff sim signoff/rajvga.toml supply_budget --corner C --samples 0``).
+       mirror_pm 63.4 deg or more; noise at most 22.0 uVrms; thd_bottom at most -46.2 dB.
+   * - R25
+     - gain1 held 33,800 um2 of gate, more than half of the chain's 62,900 um2: 64 diode devices a side of W=300
+       L=0.35 at 0.1 nA/um, about 57 pF on each diode node.
+     - degrades area; blocks drawing
+     - A leaner gain1: lvt diodes of W/L 1600 and an lvt output pair of W/L 3200 a side, four lvt input units a
+       side, a 4 I_exp output tail in W=10 L=10 units, R_int 900 kOhm. Seven other sizings were tried on the way;
+       the note on the Gilbert cells lists them with their THD, noise and range.
+     - ``python3 doc/cell_area.py``: gain1 10,040 um2 of gate, the chain 41,373 um2 of gate, 2,798 um2 of resistor
+       and 80,000 um2 of MIM. ``signoff run signoff/rajvga.toml``: gain_range 20.64 dB or more, thd_bottom -46.2 dB
+       or lower, noise 22.0 uVrms or less, model_err 0.037 dB or less over the five corners.
+   * - R26
+     - Input common mode: at 1.0 V the gain fell 9.5 dB at ss_cold at every point of the span; at 0.55 V it rose
+       0.8 dB (tt) to 1.6 dB (ss_cold). rajvga could not take its own output common mode.
+     - degrades use
+     - gain1's input pair and diodes are lvt, whose low VSG holds the diode nodes near 0.86 V at ss_cold, so the
+       pair keeps 0.3 V of VDS at 1.0 V of input common mode; R_S sets the linear input.
+     - Project rows gain_cm and thd_cm at 0.55 and 1.0 V, ``signoff run signoff/rajvga.toml``: the gain within
+       0.41 dB (ss_cold) of its value at 0.75 V at the bottom, middle and top of the span, THD -69.0 dB or lower,
+       over the five corners; gain within 0.25 dB at the crossings. The output common mode reaches 1.01 V at
+       ff_hot, 10 mV above the range the rows run.
+   * - R27
+     - Margins that follow 1/R of res_high_po at a fixed I_C: gain_range 20.99 dB and conv_span 11.20 dB at
+       ff_hot_rhigh, two_ic_curve 5.99% at ss_cold_rlow, gain_lin 1.42 dB in 1 of 10 mismatch samples at
+       ss_cold_rlow.
+     - thin margins; one row missed under mismatch at a corner
+     - No change aimed at the resistor corner: the later mode takes it out of the window. gain_lin under mismatch at
+       ss_cold_rlow is now a project row in CI.
+     - ``signoff run signoff/rajvga.toml``: gain_lin_rlow_mc 1.16 dB (sample 10), met with 0.04 dB to spare;
+       gain_range 20.64 dB and conv_span 11.18 dB at ff_hot_rhigh, two_ic_curve 5.75% at ss_cold_rlow. The range
+       and the span are thinner than before; conv_margin in ``signoff/pending`` holds the converter's aim.
+   * - R28
+     - Output DC against gain: with a quiet input the differential output DC changed over the span by 59.4 mV in
+       the worst of 10 samples at tt, and a vc step across the span with a tone playing gave DC steps of 27 to
+       41 mV. The chain's input offset, 0.3 to 6.3 mV, was multiplied by a gain of 1.2 to 18.8.
+     - breaks the AGC in use (a click at every attack and release)
+     - A DC servo, rajvga_servo: the output loads' centre taps into a sense pair at about 0.065 nA, a floating
+       16 pF integrator, and a degenerated PMOS pair that corrects gain1 at its diode nodes. Its corner is 1.0 to
+       1.4 Hz at the bottom of the span and 13 to 26 Hz at the top. The note on the DC servo gives the design.
+     - ``signoff run signoff/rajvga.toml``: dc_span_mc 0.37 mV (10 samples at tt); lf_droop 0.28 dB or less over
+       the five corners; servo_startup_mc 61.6 ms (10 samples at tt, against 200 ms); the powerup rows 0.056 mV
+       or less. At the fs crossing (fs, 1.62 V, 70 C, res low) the servo has almost no loop gain, which
+       ``signoff/pending`` lists with seven attempts in the note.
+   * - R29
+     - Supply rejection: vdd - vgexp carried -43.5, -29.1 and -9.3 dB of vdd's ripple at 100 Hz, 1 kHz and
+       10 kHz, because the sab and scd capacitors returned to vss; 10 mV at 10 kHz moved the gain by 1.64 dB pp;
+       the differential output from vdd referred to the input was -31.3 dB at 10 kHz, worst of 10 samples at tt.
+     - degrades use (ripple becomes gain modulation and output noise)
+     - Summing-node capacitors returned to vdd (29 and 115 pF); followers in their own p-wells in deep n-well with
+       their bodies on their sources; the DC servo takes the output offset that the rest rode on. The note on
+       supply rejection gives the design.
+     - ``signoff run signoff/rajvga.toml``: supply_rej_mc -70.2 dB (10 samples at tt, 100 Hz to 10 kHz);
+       gain_vdd_sens 0.047 dB pp or less at the top of the span over the five corners; mirror_pm 63.4 deg or
+       more. ``signoff sim signoff/rajvga.toml supply_gate --corner tt --samples 0``: vdd - vgexp at -45.2,
+       -45.1 and -42.3 dB at the top of the span. Below the top the gain moves more (0.114 dB pp at the bottom
+       at tt, ``vdd_ripple --at vcpoint=-0.2``), and at the top at two crossings (0.073 dB at ss_hot), which
+       ``signoff/pending`` lists with six attempts in the note.
+   * - S2
+     - Found sound by the review of R24 to R29: the gain within 0.65 dB from 0.6 to 0.9 V of input common mode at
+       tt, ss_cold and ff_hot; recovery from ten times the normal input for 3 ms within the first cycle; no glitch
+       beyond R28's offset step when vc moves with a tone playing; every device saturated at both ends of the span
+       at four corners, but for the lower segments of stacked devices, the control-limit sinks and the I_exp
+       cascode.
+     - none
+     - None needed.
+     - The input common mode is now held from 0.55 to 1.0 V by R26's rows. The overload recovery, the vc glitch
+       and the saturation survey were not rerun on this design.

@@ -1,9 +1,10 @@
 # rajvga
 
 rajvga is a dB-linear variable-gain amplifier for the automatic gain control of a hearing-instrument chip on
-SKY130. It gives more than 20 dB of gain range, linear in decibels, in about 84 uW on a 1.62 to 1.98 V rail
-between 0 and 70 C. Every block is transistors from the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
-pfet_01v8_lvt, with res_high_po resistors and cap_mim_m3_1 capacitors.
+SKY130. It gives more than 20 dB of gain range, linear in decibels, on a 1.62 to 1.98 V rail between 0 and 70 C,
+and draws 57.9 uW at 1.8 V and at most 65.9 uW anywhere on the rail (the top of the span, where it draws most).
+Every block is transistors from the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, with
+res_high_po resistors and cap_mim_m3_1 capacitors.
 
 The exponential comes from MOS square law in saturation, after "Current-mode pseudo-exponential circuit with
 tunable input range" (C.-C. Chang and S.-I. Liu, Electronics Letters, 2000, eqns. 3 to 5). Four Bult-Wallinga
@@ -16,6 +17,8 @@ cells square that current ratio again, so the gain in dB is twice the converter'
  ic ------> [bias] --I_C, 0.8 I_C--> [core] --sab, scd--> [expmir] --vgexp--+--> gain2 tail (NMOS mirror)
  ibias ---> [bias] --bias currents to every block                          +--> [tmux] cascoded copy --> tpad
  inp, inn --> [gain1] --R_int--> [gain2] --> [load] --> [tmux] --> outp, outn             tm --> [tmux]
+                 ^                             | senp, senn
+                 +---- diode nodes <-- [servo] <+
 ```
 
 ## How it works
@@ -32,29 +35,39 @@ rajvga_vi also limits its own output near +I_C and -I_C. Twelfth slices of each 
 shares of I_C from rajvga_bias and feed the excess back, so the gain never falls as vc rises, nor rises as vc
 falls, anywhere from 0 V to vdd, and the AGC needs no clamp on vc.
 
-rajvga_expmir holds sab and scd about 0.4 to 0.6 V below the rail with two level-shifted PMOS masters. An lvt
-source follower from each summing node drives its master's gate. The S_CD master copies 2G into sab through a
-cascode that holds the copy at its master's VSD, and the I_exp master supplies the rest, I_exp = S_AB - S_CD,
-through a cascode of its own. I_exp runs from about 0.16 uA to 0.72 uA over the span at tt. Its gate line vgexp
-feeds the output tails of both Gilbert cells and the pad copy. MIM capacitors on sab (14 pF) and scd (68 pF) set
-each loop's dominant pole.
+rajvga_expmir holds sab and scd a few hundred mV below the rail with two level-shifted PMOS masters. A source
+follower from each summing node drives its master's gate; each follower sits in its own p-well in deep n-well
+with its body on its source, and runs at 1 uA. The S_CD master copies 2G into sab through a cascode that holds
+the copy at its master's VSD, and the I_exp master supplies the rest, I_exp = S_AB - S_CD, through a cascode of
+its own. I_exp runs from about 0.16 uA to 0.73 uA over the span at tt. Its gate line vgexp feeds the output tails
+of both Gilbert cells and the pad copy. MIM capacitors from sab (29 pF) and scd (115 pF) to vdd set each loop's
+dominant pole, and because they return to the rail that the copies stand on, the copies' gate line follows vdd
+(see the note on supply rejection).
 
-Each Gilbert cell is a source-degenerated input pair with a reference tail, diodes in weak inversion, and an
-output pair of the diodes' device and current density whose tail copies I_exp. Its voltage gain is
-(I_tail/I_ref) R_L/(I_ref R_S + b), where b = I_ref/gm of the input devices, so the gain follows I_exp/I_ref
-with ratios of like devices and a linear input range of about I_ref R_S. gain1 drives 300 kOhm interstage loads,
-and gain2 drives the 640 kOhm loads of rajvga_load. DC sinks (gain1) and sources (gain2) of the tail's size take
-the output pairs' bias out of the loads, so the output common mode stays put over the span. rajvga_tmux passes
-the outputs through transmission gates in normal mode. With tm high it opens them and routes a cascoded 1:1 copy
-of I_exp to tpad. A small loop holds the copy's drain at the I_exp master's drain.
+Each Gilbert cell is a source-degenerated input pair with a reference tail, diodes in or near weak inversion, and
+an output pair of the diodes' device whose tail copies I_exp. Its voltage gain is (I_tail/I_ref) R_L/(I_ref R_S +
+b), where b = I_ref/gm of the input devices, so the gain follows I_exp/I_ref with ratios of like devices and a
+linear input range of about I_ref R_S. gain1 has a 2.4 uA input tail copied 1:6 from a 0.4 uA reference, lvt
+diodes (W/L 1600 a side) and output pair (W/L 3200 a side), a 4 I_exp output tail and 900 kOhm interstage loads.
+gain2 has two 0.625 uA input tails from one 0.5 uA reference, a 4 I_exp output tail, and drives the 640 kOhm loads
+of rajvga_load. DC sinks (gain1) and sources (gain2) of the tail's size take the output pairs' bias out of the
+loads, so the output common mode stays put over the span. rajvga_tmux passes the outputs through transmission
+gates in normal mode. With tm high it opens them and routes a cascoded 1:1 copy of I_exp to tpad. A small loop
+holds the copy's drain at the I_exp master's drain.
+
+rajvga_servo holds the output DC. It integrates the difference of the output loads' centre taps on a floating
+16 pF capacitor, with a sense pair biased at about 0.065 nA, and corrects gain1 by up to 0.1 uA at its diode nodes
+through a degenerated PMOS pair. The loop is a high-pass around the chain whose corner follows the gain, 1.0 to
+1.4 Hz at the bottom of the span and 13 to 26 Hz at the top over the five corners, so the output DC no longer
+steps when the gain moves (see the note on the DC servo).
 
 ## Ports
 
 | port | function |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V rail |
-| inp, inn | Differential audio input, common mode 0.6 to 0.75 V, 1 kOhm source a side |
-| outp, outn | Differential output, 1 pF a side. The common mode over the span is 0.90 to 0.93 V at tt, 0.82 to 0.86 V at ss_cold, 0.98 to 1.00 V at ff_hot, 0.82 to 0.88 V at ss_cold_rlow and 0.97 to 0.98 V at ff_hot_rhigh (schematic operating point, extracted core) |
+| inp, inn | Differential audio input, common mode 0.55 to 1.0 V, 1 kOhm source a side |
+| outp, outn | Differential output, 1 pF a side. The common mode over the span is 0.90 to 0.94 V at tt, 0.82 to 0.87 V at ss_cold, 0.98 to 1.01 V at ff_hot, 0.82 to 0.89 V at ss_cold_rlow and 0.97 to 0.98 V at ff_hot_rhigh (`signoff sim signoff/rajvga.toml dc_span --corner C --samples 0`, schematic, extracted core) |
 | vc | Control voltage, anywhere from 0 V to vdd. The control span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA. Beyond the span the control current is limited near +-I_C, and the gain keeps moving in the same direction, more slowly |
 | vcref | Control reference, fixed at 0.25 V |
 | ibias | 1.0 uA into the pin from the chip's reference |
@@ -63,49 +76,61 @@ of I_exp to tpad. A small loop holds the copy's drain at the I_exp master's drai
 | tpad | Sources the copy of I_exp in test mode, held at 0 to 1.0 V by the tester |
 
 vcref was set at 0.25 V from vi_sweep at ss_cold and 1.62 V, where the tails then keep 97 mV above VDSAT over
-the span. At 1.0 V of input common mode and ss_cold, gain1's input pair runs out of VDS, which `signoff/pending`
-lists.
+the span. The input common mode from 0.55 to 1.0 V is held by the rows gain_cm and thd_cm at the five corners;
+rajvga's own output common mode lies inside it, but for ff_hot, where it reaches 1.01 V, 10 mV above the range
+that the rows run.
 
 ## Results
 
-All figures come from `signoff run signoff/rajvga.toml`. rajvga_core is simulated from its extracted layout
-(capacitance only) in every bench, and the other blocks from their schematics. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low), and the two resistor
-crossings ss_cold_rlow (ss, 1.62 V, 0 C, res and cap low) and ff_hot_rhigh (ff, 1.98 V, 70 C, res and cap high).
-The mismatch rows are 10 fixed-seed samples at tt, and thd_mc_rlow 10 samples at ss_cold_rlow.
+All figures come from `signoff run signoff/rajvga.toml` on the final circuit. rajvga_core is simulated from its
+extracted layout (capacitance only) in every bench, and the other blocks from their schematics. Corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low), and the
+two resistor crossings ss_cold_rlow (ss, 1.62 V, 0 C, res and cap low) and ff_hot_rhigh (ff, 1.98 V, 70 C, res
+and cap high). The mismatch rows are 10 fixed-seed samples at tt, and thd_mc_rlow and gain_lin_rlow_mc 10 samples
+at ss_cold_rlow.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: chain_tran range (dB) | at least 20 | 24.25 | 22.97 | 26.02 | 27.82 | 20.99 | met |
-| conv_span, extracted core (dB) | at least 11 | 13.08 | 12.54 | 13.82 | 15.13 | 11.20 | met |
-| conv_err, extracted core (%) | at most 6 | 4.29 | 3.81 | 4.59 | 5.22 | 3.22 | met |
-| gain_range (dB) | at least 20 | 24.25 | 22.97 | 26.02 | 27.82 | 20.99 | met |
-| gain_lin (dB) | at most 1.2 | 0.80 | 0.69 | 0.85 | 0.97 | 0.59 | met |
-| power (uW), tt only | at most 90 | 84.1 | | | | | met |
-| noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 18.8 | 19.7 | 18.1 | 15.2 | 23.3 | met |
-| thd (dB) | at most -40 | -89.8 | -96.4 | -88.0 | -88.3 | -91.9 | met |
-| pad_err (%) | at most 3 | 0.047 | 0.024 | 0.074 | 0.025 | 0.070 | met |
-| mirror_pm (deg) | at least 60 | 72.8 | 74.9 | 70.4 | 68.8 | 76.0 | met |
-| pad_pm (deg) | at least 60 | 72.7 | 73.5 | 72.2 | 73.3 | 72.5 | met |
-| conv_err_mc, worst of 10 (%) | at most 6 | 5.00 | | | | | met |
-| gain_lin_mc, worst of 10 (dB) | at most 1.2 | 0.86 | | | | | met |
-| thd_mc, worst of 10 (dB) | at most -40 | -71.4 | | | | | met |
-| pad_err_mc, worst of 10 (%) | at most 3 | 0.67 | | | | | met |
-| gain_range_24, stretch (dB) | at least 24 | 24.25 | 22.97 | 26.02 | 27.82 | 20.99 | missed at ss_cold and ff_hot_rhigh |
-| thd_50, stretch (dB) | at most -50 | -89.8 | -96.4 | -88.0 | -88.3 | -91.9 | met |
-| model_err, model against transistors (dB) | at most 0.5 | 0.033 | 0.022 | 0.030 | 0.020 | 0.019 | met |
-| model_range, model (dB) | at least 20 | 24.25 | 22.93 | 26.05 | 27.85 | 21.00 | met |
-| mirror_copy, project's own (%) | at most 2 | 0.50 | 0.33 | 1.62 | 0.41 | 1.14 | met |
-| two_ic_curve, project's own, extracted core (%) | at most 6 | 4.08 | 3.88 | 4.41 | 5.99 | 3.09 | met |
-| rail_monotonic, project's own (dB) | at most 0.05 | 2.0e-6 | 3.2e-6 | 4.1e-6 | 6.3e-7 | 3.2e-6 | met |
-| thd_bottom, project's own (dB) | at most -40 | -54.9 | -58.9 | -50.4 | -45.3 | -62.7 | met |
-| thd_middle, project's own (dB) | at most -40 | -75.1 | -80.1 | -72.1 | -69.8 | -79.7 | met |
-| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 | | | | -70.0 | | met |
-| powerup_normal, project's own (mV) | at most 1 | 0.0018 | 0.0004 | 0.063 | 0.0002 | 0.015 | met |
-| powerup_test, project's own (mV) | at most 1 | 0.0014 | 0.0002 | 0.062 | 0.00001 | 0.015 | met |
-| testprog_slope, project's own (%) | at most 6.9 | 0.012 | 0.0066 | 0.018 | 0.0066 | 0.017 | met |
-| testprog_intercept, project's own (%) | at most 3.1 | 0.036 | 0.017 | 0.056 | 0.017 | 0.056 | met |
-| testprog_err, project's own (points) | at most 8.8 | 0.0008 | 0.0005 | 0.0018 | 0.0008 | 0.0012 | met |
+| function_tt, function: chain_tran range (dB) | at least 20 | 24.03 | 22.92 | 25.56 | 27.78 | 20.63 | met |
+| conv_span, extracted core (dB) | at least 11 | 13.07 | 12.55 | 13.80 | 15.14 | 11.18 | met |
+| conv_err, extracted core (%) | at most 6 | 4.29 | 3.84 | 4.57 | 5.27 | 3.21 | met |
+| gain_range (dB) | at least 20 | 24.04 | 22.94 | 25.57 | 27.80 | 20.64 | met |
+| gain_lin (dB) | at most 1.2 | 0.76 | 0.68 | 0.82 | 0.96 | 0.56 | met |
+| power (uW), tt only | at most 90 | 57.9 | | | | | met |
+| noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 17.2 | 17.5 | 17.6 | 13.9 | 22.0 | met |
+| thd (dB) | at most -40 | -73.1 | -72.4 | -76.3 | -69.4 | -78.5 | met |
+| pad_err (%) | at most 3 | 0.047 | 0.024 | 0.071 | 0.025 | 0.068 | met |
+| mirror_pm (deg) | at least 60 | 66.0 | 67.9 | 63.9 | 63.4 | 68.4 | met |
+| pad_pm (deg) | at least 60 | 72.6 | 73.5 | 72.2 | 73.3 | 72.5 | met |
+| conv_err_mc, worst of 10 (%) | at most 6 | 5.03 | | | | | met |
+| gain_lin_mc, worst of 10 (dB) | at most 1.2 | 0.90 | | | | | met |
+| thd_mc, worst of 10 (dB) | at most -40 | -68.1 | | | | | met |
+| pad_err_mc, worst of 10 (%) | at most 3 | 0.57 | | | | | met |
+| gain_range_24, stretch (dB) | at least 24 | 24.04 | 22.94 | 25.57 | 27.80 | 20.64 | missed at ss_cold and ff_hot_rhigh |
+| thd_50, stretch (dB) | at most -50 | -73.1 | -72.4 | -76.3 | -69.4 | -78.5 | met |
+| model_err, model against transistors (dB) | at most 0.5 | 0.037 | 0.023 | 0.025 | 0.019 | 0.017 | met |
+| model_range, model (dB) | at least 20 | 24.04 | 22.90 | 25.58 | 27.83 | 20.64 | met |
+| mirror_copy, project's own (%) | at most 2 | 0.41 | 0.33 | 0.69 | 0.40 | 0.52 | met |
+| two_ic_curve, project's own, extracted core (%) | at most 6 | 4.08 | 3.91 | 4.39 | 5.75 | 3.08 | met |
+| rail_monotonic, project's own (dB) | at most 0.05 | 2.1e-6 | 3.0e-7 | 4.2e-6 | 2.8e-7 | 2.6e-6 | met |
+| thd_bottom, project's own (dB) | at most -40 | -54.8 | -56.9 | -49.7 | -46.2 | -59.5 | met |
+| thd_middle, project's own (dB) | at most -40 | -72.9 | -72.7 | -72.2 | -67.7 | -79.1 | met |
+| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 | | | | -66.8 | | met |
+| powerup_normal, project's own (mV) | at most 1 | 0.0022 | 0.0005 | 0.056 | 0.0004 | 0.014 | met |
+| powerup_test, project's own (mV) | at most 1 | 0.0012 | 0.0002 | 0.055 | 0.00001 | 0.013 | met |
+| testprog_slope, project's own (%) | at most 6.9 | 0.012 | 0.0066 | 0.016 | 0.0065 | 0.016 | met |
+| testprog_intercept, project's own (%) | at most 3.1 | 0.036 | 0.017 | 0.056 | 0.017 | 0.055 | met |
+| testprog_err, project's own (points) | at most 8.8 | 0.0008 | 0.0005 | 0.0013 | 0.0008 | 0.0009 | met |
+| power_rail, project's own (uW) | at most 90 | 57.9 | 50.5 | 65.9 | 52.7 | 63.4 | met |
+| gain_cm, project's own, 0.55 and 1.0 V against 0.75 V (dB) | at most 1.0 | 0.22 | 0.41 | 0.09 | 0.27 | 0.14 | met |
+| thd_cm, project's own, 0.55 and 1.0 V (dB) | at most -40 | -72.7 | -71.8 | -76.0 | -69.0 | -78.2 | met |
+| supply_rej_mc, project's own, worst of 10 (dB) | at most -60 | -70.2 | | | | | met |
+| gain_vdd_sens, project's own, top of the span (dB) | at most 0.05 | 0.047 | 0.031 | 0.037 | 0.027 | 0.045 | met |
+| gain_lin_rlow_mc, project's own, worst of 10 (dB) | at most 1.2 | | | | 1.16 | | met |
+| noise_margin, project's own (uVrms) | at most 25 | 17.2 | 17.5 | 17.6 | 13.9 | 22.0 | met |
+| dc_span_mc, project's own, worst of 10 (mV) | at most 5 | 0.37 | | | | | met |
+| lf_droop, project's own (dB) | at most 0.5 | 0.17 | 0.14 | 0.14 | 0.28 | 0.07 | met |
+| servo_startup_mc, project's own, worst of 10 (ms) | at most 200 | 61.6 | | | | | met |
 
 mirror_copy is the I_exp master against S_AB - S_CD, worst of I_C = 1.0 uA over +-0.20 V and 0.6 uA over
 +-0.12 V. rail_monotonic is the largest fall of the gain as vc rises from 0 V to vdd at both values of I_C.
@@ -114,26 +139,112 @@ converter's curve, as 4G I_exp, against 2b^2 exp((I_i - x0)/b) fitted at each va
 note "Converter curve at two values of I_C" gives the mapping). The testprog rows run the production test program
 on the testpad bench's pad current and hold its slope, intercept and conformity to the same fit on the I_exp
 master. model_err and model_range come from the model bench, which fits the model's parameters to simulations of
-the blocks at the same corner and then compares it with the whole chain's AC gain over the span. The powerup rows are the
-largest distance of the loops' nodes from their operating point 1 ms after a 10 us supply ramp, with tm low
-and high. The same runs give an idle supply current of 38.1 to 40.0 uA.
+the blocks at the same corner and then compares it with the whole chain's AC gain over the span. The powerup rows
+are the largest distance of the mirror and pad loops' nodes from their operating point 1 ms after a 10 us supply
+ramp, with tm low and high; the same runs give an idle supply current of 26.1 to 27.4 uA. gain_cm is the largest
+distance, over the bottom, middle and top of the span, of the gain at 0.55 and 1.0 V of input common mode from
+its value at 0.75 V. supply_rej_mc is the differential output from 1 V on vdd over the differential gain, 100 Hz
+to 10 kHz, at the top of the span. gain_vdd_sens is the gain's peak-to-peak swing for 10 mV of ripple at 100 Hz
+and at 10 kHz, at the top of the span with 200 mVpp out. dc_span_mc is the differential output DC over the span
+with a quiet input, largest minus smallest; lf_droop the gain at 100 Hz against 1 kHz at the bottom, middle and
+top of the span; servo_startup_mc the time from a 10 us supply ramp until the output DC is within 5 mV of its
+final value, at the bottom and top of the span.
 
 The absolute gain moves with the resistor corner and, through the input pairs' gm, a little with temperature.
-From chain_tran in the same run, it is 1.3, 14.3 and 25.5 dB at the bottom, middle and top of the span at tt,
-2.0, 14.3 and 25.0 dB at ss_cold, 0.1, 13.9 and 26.2 dB at ff_hot, -1.6, 13.0 and 26.2 dB at ss_cold_rlow,
-and 4.0, 15.2 and 25.0 dB at ff_hot_rhigh.
-
-The specification binds power at tt alone. At 1.98 V the draw at the top of the span is 95.3 uW at ff_hot and
-91.9 uW at ff_hot_rhigh (`signoff sim signoff/rajvga.toml power --corner C --samples 0`), which
-`signoff/pending` lists.
+From chain_tran in the same run, it is 6.4, 19.2 and 30.4 dB at the bottom, middle and top of the span at tt,
+7.3, 19.5 and 30.2 dB at ss_cold, 4.3, 17.8 and 29.8 dB at ff_hot, 3.8, 18.4 and 31.6 dB at ss_cold_rlow, and
+8.1, 19.1 and 28.7 dB at ff_hot_rhigh.
 
 Two planted faults run in the same `signoff run`, each a patch applied to a copy. cancel_swapped joins squarer C's
-output to sab, and conv_span catches it at 2.04 to 2.88 dB. rdeg_doubled draws the transconductor's degeneration
-resistors twice as long, and model_range catches it at 11.65 to 16.77 dB. Both ranges are over the five corners,
-from `signoff run signoff/rajvga.toml`.
+output to sab, and conv_span catches it at 2.03 to 2.87 dB. rdeg_doubled draws the transconductor's degeneration
+resistors twice as long, and model_range catches it at 11.44 to 16.74 dB. Both ranges are over the five corners.
 
 `signoff run signoff/rajvga_core.toml` judges the drawn core alone: zero DRC errors, an LVS match, and the core's
 own row core_conv_err on the extracted netlist.
+
+### Offset
+
+The DC servo holds the differential output at twice its sense pair's offset. Over the 10 samples of dc_span_mc
+at tt the output DC lies between -4.2 and +4.7 mV and moves by at most 0.37 mV over the span. Referred to the
+input by the chain's gain at tt (chain_tran), the untrimmed offset is at most 2.2 mV at the bottom of the span and
+0.14 mV at the top.
+
+### Supply rejection
+
+From 1 V on vdd, the differential output referred to the input is -70.2 dB or lower from 100 Hz to 10 kHz at the
+top of the span, worst of 10 samples at tt (supply_rej_mc). 10 mV of ripple at 100 Hz or 10 kHz moves the gain by
+at most 0.047 dB pp at the top of the span over the five corners (gain_vdd_sens). Over the rest of the span it
+moves more: 0.114 dB pp at the bottom and 0.068 dB at the middle at tt (`signoff sim signoff/rajvga.toml
+vdd_ripple --corner tt --samples 0 --at vcpoint=-0.2,0`), and at the top 0.073 dB at ss_hot and 0.057 dB at
+ff_lowv_hot (crossings). `signoff/pending` lists it, and the note on supply rejection gives the cause and six
+attempts.
+
+### Current budget
+
+Supply current of each branch at tt, at the bottom and the top of the span, from `signoff sim
+signoff/rajvga.toml supply_budget --corner tt,ss_cold,ff_hot,ss_cold_rlow,ff_hot_rhigh --samples 0` (a deck with
+a 0 V source in each block's vdd, which reads each branch from its devices' currents; extracted core, the
+other blocks from their schematics). rajvga_core draws nothing from vdd: its currents come from rajvga_bias and rajvga_vi and leave
+through the masters of rajvga_expmir.
+
+| block | branch | bottom (uA) | top (uA) | reason |
+|---|---|---|---|---|
+| rajvga_bias | PMOS reference | 0.50 | 0.50 | five 0.1 uA units, the unit of every PMOS copy |
+| | VC stack | 0.80 | 0.80 | sets G = 1.6 uA |
+| | gain1 reference | 0.40 | 0.40 | copied 1:6 into gain1's 2.4 uA tail |
+| | I_C reference | 1.00 | 1.00 | the PMOS side of ic |
+| | squarer A input | 1.05 | 1.05 | I_C plus the window centre |
+| | squarer B input | 0.80 | 0.80 | 0.8 I_C |
+| rajvga_vi | tail reference | 0.50 | 0.50 | |
+| | pair tails | 3.97 | 3.95 | Gm = 3.5 uS with the control limits' slices |
+| rajvga_expmir | I_exp master | 0.16 | 0.73 | I_exp |
+| | S_CD master | 3.25 | 3.25 | 2G |
+| | S_CD copy | 3.25 | 3.25 | 2G into sab |
+| | followers | 2.00 | 2.00 | 1 uA each, the least that keeps mirror_pm at 60 deg |
+| rajvga_gain1 | diodes | 2.13 | 2.13 | the 2.4 uA input tail, of which the servo's corrector pair supplies about 0.2 uA |
+| | output tail | 0.67 | 3.02 | 4 I_exp |
+| rajvga_gain2 | reference | 0.50 | 0.50 | |
+| | input tails | 1.22 | 1.21 | two 0.625 uA tails |
+| | cascode bias and tail master | 0.12 | 0.32 | 0.03 uA and I_exp/3 |
+| | output sources | 0.70 | 3.11 | 2 I_exp a side |
+| rajvga_load | common-mode divider | 0.91 | 0.88 | two 1 MOhm resistors in series across vdd |
+| rajvga_servo | reference, corrector tail and sense bias | 0.72 | 0.72 | 0.5 uA reference, 0.2 uA corrector tail |
+| rajvga_tmux | | 0.00 | 0.00 | pad copy off in normal mode |
+| pins | ibias and ic | 2.00 | 2.00 | drawn from vdd by the bench |
+| all | | 26.7 | 32.2 | |
+
+| corner | vdd | bottom (uA) | top (uA) | power at the top (uW) |
+|---|---|---|---|---|
+| tt | 1.80 V | 26.7 | 32.2 | 57.9 |
+| ss_cold | 1.62 V | 26.1 | 31.2 | 50.5 |
+| ff_hot | 1.98 V | 27.4 | 33.3 | 65.9 |
+| ss_cold_rlow | 1.62 V | 26.1 | 32.5 | 52.7 |
+| ff_hot_rhigh | 1.98 V | 27.3 | 32.0 | 63.4 |
+
+The power column is the power_rail row. At the crossings the power bench gives 50.5 to 64.6 uW (below).
+
+### Area
+
+Gate, resistor-body and MIM area of each cell from its netlist (`python3 doc/cell_area.py`). Only rajvga_core is
+drawn (10,998 um2 of layout); the others are schematics, so the figures are the devices' own areas, without
+spacing or wiring.
+
+| cell | gate (um2) | resistor body (um2) | MIM (um2) |
+|---|---|---|---|
+| rajvga_bias | 2,084 | 0 | 0 |
+| rajvga_core | 6,468 | 0 | 0 |
+| rajvga_expmir | 6,772 | 0 | 72,000 |
+| rajvga_gain1 | 10,040 | 963 | 0 |
+| rajvga_gain2 | 8,892 | 220 | 0 |
+| rajvga_load | 0 | 1,148 | 0 |
+| rajvga_servo | 2,710 | 350 | 8,000 |
+| rajvga_tmux | 1,534 | 0 | 0 |
+| rajvga_vi | 2,873 | 116 | 0 |
+| chain | 41,373 | 2,798 | 80,000 |
+
+gain1 went from 33,800 to 10,040 um2 of gate. The MIM grew from 41,400 to 80,000 um2: the summing-node capacitors
+now return to vdd and were resized with the 1 uA followers to keep mirror_pm (29 and 115 pF), and the servo
+adds 16 pF.
 
 ### Crossings
 
@@ -141,47 +252,52 @@ The crossings of the specification's ranges are run outside CI, with the corners
 `benches/crossings/crossings.toml`: ss_hot (ss, 1.62 V, 70 C, res and cap high), ff_lowv_hot (ff, 1.62 V, 70 C),
 ff_cold (ff, 1.98 V, 0 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot_rlow (fs, 1.62 V, 70 C, res and cap low). The
 table comes from `signoff sim benches/crossings/crossings.toml conv_law gain_law thd thd_low noise testpad
-mirror_loop pad_loop gain_rail powerup --corner ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 0`,
-with the extracted core and the other blocks from their schematics.
+mirror_loop pad_loop gain_rail powerup --corner ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 0` and
+the same command for power, gain_cm, vdd_ripple and lf_droop, on the final circuit, with the extracted core and
+the other blocks from their schematics.
 
 | figure | ss_hot | ff_lowv_hot | ff_cold | sf_cold | fs_hot_rlow |
 |---|---|---|---|---|---|
-| conv_span (dB) | 11.90 | 12.45 | 12.93 | 13.52 | 14.15 |
-| conv_err (%) | 3.56 | 3.87 | 4.27 | 4.15 | 4.74 |
-| mirror_copy (%) | 0.88 | 0.73 | 0.37 | 0.28 | 3.54 (missed) |
-| gain_range (dB) | 22.41 | 23.48 | 23.54 | 24.80 | 26.66 |
-| gain_lin (dB) | 0.66 | 0.72 | 0.78 | 0.76 | 0.88 |
-| noise (uVrms) | 22.1 | 20.9 | 18.4 | 18.2 | 17.6 |
-| thd (dB) | -86.7 | -87.1 | -90.8 | -93.5 | -86.0 |
-| thd_bottom (dB) | -58.3 | -55.8 | -57.5 | -53.5 | -48.0 |
-| thd_middle (dB) | -75.5 | -74.5 | -77.0 | -75.4 | -70.4 |
-| pad_err (%) | 0.030 | 0.048 | 0.070 | 0.024 | 0.098 |
-| vcg clear of the rails (V) | 0.68 | 0.50 | 0.58 | 0.73 | 0.43 |
-| mirror_pm (deg) | 76.2 | 74.1 | 72.1 | 72.7 | 70.5 |
+| conv_span (dB) | 11.91 | 12.45 | 12.90 | 13.50 | 14.17 |
+| conv_err (%) | 3.60 | 3.88 | 4.24 | 4.15 | 4.80 |
+| mirror_copy (%) | 0.63 | 0.61 | 0.32 | 0.29 | 1.82 |
+| two_ic_curve (%) | 3.46 | 3.72 | 4.03 | 4.41 | 4.59 |
+| gain_range (dB) | 22.18 | 23.06 | 23.53 | 24.72 | 26.20 |
+| gain_lin (dB) | 0.64 | 0.69 | 0.75 | 0.74 | 0.87 |
+| noise (uVrms) | 20.9 | 20.2 | 16.0 | 16.4 | 20.3 |
+| thd (dB) | -59.3 | -69.9 | -68.7 | -68.6 | -80.4 |
+| thd_bottom (dB) | -57.0 | -52.0 | -55.8 | -53.2 | -45.4 |
+| thd_middle (dB) | -55.8 | -59.8 | -72.9 | -71.3 | -64.6 |
+| pad_err (%) | 0.030 | 0.047 | 0.070 | 0.024 | 0.085 |
+| vcg clear of the rails (V) | 0.68 | 0.50 | 0.58 | 0.73 | 0.44 |
+| mirror_pm (deg) | 68.3 | 66.5 | 65.9 | 66.1 | 63.8 |
 | pad_pm (deg) | 72.5 | 72.8 | 72.5 | 75.7 | 73.5 |
-| rail_monotonic (dB) | 4e-07 | 8e-05 | 8e-07 | 0.009 | 7e-07 |
-| powerup_normal (mV) | 0.0071 | 0.016 | 0.00089 | 0.00027 | 0.076 |
-| powerup_test (mV) | 0.0067 | 0.015 | 0.00052 | 0.00036 | 0.089 |
+| rail_monotonic (dB) | 4e-07 | 2e-07 | 7e-07 | 0.0086 | 2e-07 |
+| powerup_normal (mV) | 0.0074 | 0.014 | 0.0011 | 0.00083 | 0.067 |
+| powerup_test (mV) | 0.0059 | 0.013 | 0.00045 | 0.00031 | 0.070 |
+| power (uW) | 50.5 | 51.2 | 64.6 | 51.2 | 52.7 |
+| gain_cm (dB) | 0.21 | 0.11 | 0.25 | 0.25 | 0.10 |
+| gain_vdd_sens (dB) | 0.073 (missed) | 0.057 (missed) | 0.047 | 0.023 | 0.050 |
+| lf_droop (dB) | 0.05 | 0.08 | 0.37 | 0.38 | no corner found at the bottom and middle (servo without loop gain) |
 
-mirror_copy misses its 2% at fs_hot_rlow, at the bottom of the span at 0.6 uA, and stands in `signoff/pending`.
+At fs_hot_rlow the DC servo has almost no loop gain: its integrator loads and corrector run out of room at 70 C
+with the fast PMOS (see the note on the DC servo). The gain at 100 Hz there is still within 0.07 dB of the gain at
+1 kHz, but the output DC is not held: under mismatch it moves by up to 44.5 mV over the span (below).
+`signoff/pending` lists this and the gain's sensitivity to vdd.
 
 ### Mismatch at the worst corners
 
-Each mismatch figure was also run once with 10 fixed-seed samples at the corner where its nominal figure, or an
-earlier mismatch run, was worst. These runs are outside CI, with the extracted core and the other blocks from
-their schematics.
+Each mismatch figure was also run once with 10 fixed-seed samples at the corner where its nominal figure was
+worst, and dc_span at the crossing where the servo has almost no loop gain. These runs are outside CI, with the
+extracted core and the other blocks from their schematics.
 
 | figure | corner | command | worst of 10 | limit |
 |---|---|---|---|---|
-| thd (dB) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml thd --corner fs_hot_rlow --samples 10` | -71.4 (sample 8) | -40 |
-| gain_lin (dB) | ss_cold_rlow | `signoff sim signoff/rajvga.toml gain_law --corner ss_cold_rlow --samples 10` | 1.42 (sample 2), 1.21 (sample 9) | 1.2 |
-| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow --samples 10` | 0.65 (sample 9) | 3 |
-| pad_err (%) | sf_cold | `signoff sim benches/crossings/crossings.toml testpad --corner sf_cold --samples 10` | 0.70 (sample 6) | 3 |
-
-gain_lin misses 1.2 dB under mismatch at ss_cold_rlow in two of the ten samples. There the lower limit of the
-control current has its knee at the bottom of the span, and the mismatch of its slices moves the knee into the
-span. The locked row gain_lin_mc binds at tt only, where the worst of 10 samples is 0.86 dB, and the case stands
-in `signoff/pending`.
+| thd (dB) | ss_hot | `signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10` | -52.4 (sample 9) | -40 |
+| gain_lin (dB) | ss_cold_rlow | the row gain_lin_rlow_mc of `signoff run signoff/rajvga.toml` | 1.16 (sample 10) | 1.2 |
+| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow,sf_cold --samples 10` | 0.54 (sample 10) | 3 |
+| pad_err (%) | sf_cold | the same run | 0.59 (sample 10) | 3 |
+| dc_span (mV) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml dc_span --corner fs_hot_rlow --samples 10` | 44.5 (sample 6), missed | 5 |
 
 What is not built yet, and every unmet item, stands in `signoff/pending`, which the test command prints.
 
@@ -204,29 +320,28 @@ everything that failed stands in `signoff/pending`. You also need Python 3 with 
 | `make records` | Runs the model's records at tt (`make model-rail`, `model-noise` and `model-clean`) and copies them to `doc/records/` |
 
 The design benches sq_law (one squarer's law and its operating points), vi_sweep (the transconductor over the
-span), gmid (the kit's gm/ID look-up) and ic_step (I_exp after steps of ic) bind no row. Neither do the
-datasheet's benches vc_step (gain settling after full-span steps of vc), thd_level (THD against output level,
-`--at vcpoint=` sets vc - vcref) and noise_density (the input noise spectrum), nor the model's records
-model_rail, model_noise and model_clean. `signoff run` skips them, and you run them with `make bench` or the
-targets above.
+span), gmid (the kit's gm/ID look-up), ic_step (I_exp after steps of ic), supply_budget (the current of each
+branch) and supply_gate (vdd's ripple on the copies' gate line) bind no row. Neither do the datasheet's benches
+vc_step (gain settling after full-span steps of vc), thd_level (THD against output level, `--at vcpoint=` sets
+vc - vcref) and noise_density (the input noise spectrum), nor the model's records model_rail, model_noise and
+model_clean. `signoff run` skips them, and you run them with `make bench` or the targets above. vdd_ripple takes
+`--at vcpoint=` too; its row runs at the top of the span.
 
 The production test program is `python3 -m testprog FILE --ic 1.0`, and the guide "Production test program"
 describes it. The datasheet is `doc/datasheet.md`.
 
-`make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores the
-whole `signoff run signoff/rajvga.toml` took 15 min of wall time (11 min for the rows, 4.3 min for the two
-faults), and `.ci/run` on a clean clone with an empty HOME 15.6 min.
+`make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. @@RUNTIMES
 
 ## Layout of the project
 
 | folder | content |
 |---|---|
-| `cells/` | One leaf subcircuit a file: rajvga_bias, rajvga_vi, rajvga_core, rajvga_expmir, rajvga_gain1, rajvga_gain2, rajvga_load, rajvga_tmux |
+| `cells/` | One leaf subcircuit a file: rajvga_bias, rajvga_vi, rajvga_core, rajvga_expmir, rajvga_gain1, rajvga_gain2, rajvga_load, rajvga_servo, rajvga_tmux |
 | `rajvga.spice` | The top cell, which only wires the leaves |
 | `layout/` | The gdstk script that draws rajvga_core |
 | `benches/` | The ngspice decks, `measure.py`, which fits and judges what the decks write, and the crossing corners in `crossings/` |
 | `signoff/` | The configurations (the whole circuit, and the drawn core alone), the locked limits copies and `pending` |
 | `model/` | The Python model of the gain law (`law.py`), its fits to block simulations, the model bench and its records |
 | `testprog/` | The production test program and its limits |
-| `tests/` | pytest for the measurements, the model, the test program, the cell rules and the benches' wiring, the planted faults' patches, and the test program's cases in `cases/` |
-| `doc/` | The datasheet, `design_review.rst`, the test program's guide, design notes, the model's records, and the plots with their generators |
+| `tests/` | pytest for the measurements, the model, the test program, the cell rules, the cell areas and the benches' wiring, the planted faults' patches, and the test cases in `cases/` |
+| `doc/` | The datasheet, `design_review.rst`, the test program's guide, design notes, the cell-area script, the model's records, and the plots with their generators |

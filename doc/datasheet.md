@@ -1,14 +1,15 @@
 # rajvga datasheet
 
 rajvga is a variable-gain amplifier for the automatic gain control (AGC) of a hearing instrument, on SKY130. Its
-gain in dB follows the control voltage vc in a straight line over a span of more than 20 dB, and it draws 84.1 uW
-at 1.8 V. The exponential comes from MOS square law in saturation, after "Current-mode pseudo-exponential circuit
+gain in dB follows the control voltage vc in a straight line over a span of more than 20 dB, and it draws 57.9 uW
+at 1.8 V and at most 65.9 uW anywhere on its 1.62 to 1.98 V rail. The exponential comes from MOS square law in saturation, after "Current-mode pseudo-exponential circuit
 with tunable input range" (C.-C. Chang and S.-I. Liu, Electronics Letters, 2000, eqns. 3 to 5). A
 source-degenerated transconductor turns vc - vcref into a current I_i. Four squarers form
 I_C^2/4G + (I_C + I_i)^2/4G less their DC term, which approximates (I_C^2/2G) exp(I_i/I_C), and a level-shifted
 mirror delivers it as I_exp. I_exp sets the tails of two cascaded Gilbert gain cells, whose current gains are
 each I_exp/I_ref, so the gain in dB is twice that of the converter. A transmission-gate test mux opens the output
-in test mode and routes a 1:1 copy of I_exp to a pad, which the production test program reads.
+in test mode and routes a 1:1 copy of I_exp to a pad, which the production test program reads. A slow DC servo
+around the gain cells holds the output DC, so the output does not step when the gain moves.
 
 ```
  vc, vcref --> [vi] --I_i--+                              +--> gain1 tail (PMOS copy)
@@ -16,10 +17,12 @@ in test mode and routes a 1:1 copy of I_exp to a pad, which the production test 
  ic ------> [bias] --I_C, 0.8 I_C--> [core] --sab, scd--> [expmir] --vgexp--+--> gain2 tail (NMOS mirror)
  ibias ---> [bias] --bias currents to every block                          +--> [tmux] cascoded copy --> tpad
  inp, inn --> [gain1] --R_int--> [gain2] --> [load] --> [tmux] --> outp, outn             tm --> [tmux]
+                 ^                             | senp, senn
+                 +---- diode nodes <-- [servo] <+
 ```
 
 Every figure below names the run that made it. Unless the text says otherwise, rajvga_core is simulated from its
-extracted layout (capacitance only) and the other seven blocks from their schematics, with junction areas and
+extracted layout (capacitance only) and the other eight blocks from their schematics, with junction areas and
 estimated wire loads. The corners are these.
 
 | corner | process | vdd | temperature | res_high_po and MIM |
@@ -35,8 +38,8 @@ estimated wire loads. The corners are these.
 | pin | direction | function and level |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
-| inp, inn | input | Differential audio input to gate pairs. Common mode 0.6 to 0.75 V. The benches drive it from 1 kOhm a side |
-| outp, outn | output | Differential output from 640 kOhm loads through the test mux. Drive a capacitive load only, 1 pF a side in the benches. Common mode over the span: 0.90 to 0.93 V (tt), 0.82 to 0.86 V (ss_cold), 0.98 to 1.00 V (ff_hot), 0.82 to 0.88 V (ss_cold_rlow), 0.97 to 0.98 V (ff_hot_rhigh) |
+| inp, inn | input | Differential audio input to gate pairs. Common mode 0.55 to 1.0 V. The benches drive it from 1 kOhm a side |
+| outp, outn | output | Differential output from 640 kOhm loads through the test mux. Drive a capacitive load only, 1 pF a side in the benches. Common mode over the span: 0.90 to 0.94 V (tt), 0.82 to 0.87 V (ss_cold), 0.98 to 1.01 V (ff_hot), 0.82 to 0.89 V (ss_cold_rlow), 0.97 to 0.98 V (ff_hot_rhigh). The differential output DC is the DC servo's offset, -4.2 to +4.7 mV over 10 mismatch samples at tt |
 | vc | input | Control voltage, anywhere from 0 V to vdd. The span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA. The benches drive it from 10 kOhm |
 | vcref | input | Control reference, 0.25 V, from 10 kOhm in the benches |
 | ibias | current input | 1.0 uA into the pin from the chip's reference. It sets G and every bias current |
@@ -44,9 +47,10 @@ estimated wire loads. The corners are these.
 | tm | logic input | 1.8 V logic, high for test mode. A weak pull-down (about 0.3 uA at tm high) gives normal mode when tm floats |
 | tpad | current output | In test mode it sources the copy of I_exp, 0.16 to 0.72 uA over the span at 1.0 uA and tt, into a tester that holds the pad anywhere from 0 to 1.0 V. In normal mode the copy is switched off |
 
-The output common mode comes from the schematic operating point of each corner. At 1.0 V of input common mode at
-ss_cold and 1.62 V, gain1's input pair runs out of VDS and 6.4 dB of gain is lost, so keep the input common mode
-within 0.6 to 0.75 V.
+The output common mode comes from `signoff sim signoff/rajvga.toml dc_span --corner C --samples 0`, a DC sweep of
+vc over the span with a quiet input. The input common mode range is held by the rows gain_cm and thd_cm (below).
+rajvga's own output common mode lies inside it at every corner but ff_hot, where it reaches 1.01 V, 10 mV above
+the range the rows run.
 
 ## Electrical characteristics
 
@@ -55,25 +59,25 @@ its worst figure over the five corners and where it falls. The mismatch rows are
 
 | row | condition | limit | worst | at | from |
 |---|---|---|---|---|---|
-| conv_err | converter against its fitted exponential, I_C = 1.0 uA | at most 6% | 5.22% | ss_cold_rlow | extracted core |
-| conv_span | converter output over the span | at least 11 dB | 11.20 dB | ff_hot_rhigh | extracted core |
-| gain_range | gain at 1 kHz over the span | at least 20 dB | 20.99 dB | ff_hot_rhigh | transistors |
-| gain_lin | gain in dB against its best-fit line in vc | at most 1.2 dB | 0.97 dB | ss_cold_rlow | transistors |
-| power | tt, 1.8 V, top of the span, tm low | at most 90 uW | 84.1 uW | tt | transistors |
-| noise | input-referred, 100 Hz to 10 kHz, top of the span, .noise | at most 30 uVrms | 23.3 uVrms | ff_hot_rhigh | transistors |
-| thd | top of the span, 200 mVpp differential out, 1 kHz | at most -40 dB | -88.0 dB | ff_hot | transistors |
-| pad_err | pad current against I_exp over the span, tpad 0, 0.5 and 1.0 V | at most 3% | 0.074% | ff_hot | transistors |
-| function | whole circuit in transient, output level change over the span | at least 20 dB | 20.99 dB | ff_hot_rhigh | transistors |
-| mirror_pm | phase margin of the converter's level-shift loops | at least 60 deg | 68.8 deg | ss_cold_rlow | transistors |
+| conv_err | converter against its fitted exponential, I_C = 1.0 uA | at most 6% | 5.27% | ss_cold_rlow | extracted core |
+| conv_span | converter output over the span | at least 11 dB | 11.18 dB | ff_hot_rhigh | extracted core |
+| gain_range | gain at 1 kHz over the span | at least 20 dB | 20.64 dB | ff_hot_rhigh | transistors |
+| gain_lin | gain in dB against its best-fit line in vc | at most 1.2 dB | 0.96 dB | ss_cold_rlow | transistors |
+| power | tt, 1.8 V, top of the span, tm low | at most 90 uW | 57.9 uW | tt | transistors |
+| noise | input-referred, 100 Hz to 10 kHz, top of the span, .noise | at most 30 uVrms | 22.0 uVrms | ff_hot_rhigh | transistors |
+| thd | top of the span, 200 mVpp differential out, 1 kHz | at most -40 dB | -69.4 dB | ss_cold_rlow | transistors |
+| pad_err | pad current against I_exp over the span, tpad 0, 0.5 and 1.0 V | at most 3% | 0.071% | ff_hot | transistors |
+| function | whole circuit in transient, output level change over the span | at least 20 dB | 20.63 dB | ff_hot_rhigh | transistors |
+| mirror_pm | phase margin of the converter's level-shift loops | at least 60 deg | 63.4 deg | ss_cold_rlow | transistors |
 | pad_pm | phase margin of the pad-cascode loop, test mode | at least 60 deg | 72.2 deg | ff_hot | transistors |
-| model_err | model against the transistor chain over the span | at most 0.5 dB | 0.033 dB | tt | model |
-| model_range | gain range of the model over the span | at least 20 dB | 21.00 dB | ff_hot_rhigh | model |
-| conv_err_mc | conv_err, worst of 10 samples | at most 6% | 5.00% | tt | extracted core |
-| gain_lin_mc | gain_lin, worst of 10 samples | at most 1.2 dB | 0.86 dB | tt | transistors |
-| thd_mc | thd, worst of 10 samples | at most -40 dB | -71.4 dB | tt | transistors |
-| pad_err_mc | pad_err, worst of 10 samples | at most 3% | 0.67% | tt | transistors |
-| gain_range_24 | stretch | at least 24 dB | 20.99 dB | ff_hot_rhigh | transistors, missed at ss_cold and ff_hot_rhigh |
-| thd_50 | stretch | at most -50 dB | -88.0 dB | ff_hot | transistors |
+| model_err | model against the transistor chain over the span | at most 0.5 dB | 0.037 dB | tt | model |
+| model_range | gain range of the model over the span | at least 20 dB | 20.64 dB | ff_hot_rhigh | model |
+| conv_err_mc | conv_err, worst of 10 samples | at most 6% | 5.03% | tt | extracted core |
+| gain_lin_mc | gain_lin, worst of 10 samples | at most 1.2 dB | 0.90 dB | tt | transistors |
+| thd_mc | thd, worst of 10 samples | at most -40 dB | -68.1 dB | tt | transistors |
+| pad_err_mc | pad_err, worst of 10 samples | at most 3% | 0.57% | tt | transistors |
+| gain_range_24 | stretch | at least 24 dB | 20.64 dB | ff_hot_rhigh | transistors, missed at ss_cold and ff_hot_rhigh |
+| thd_50 | stretch | at most -50 dB | -69.4 dB | ss_cold_rlow | transistors |
 
 "Transistors" means the extracted core with the other blocks from their schematics. The model rows come from the
 model bench, whose parameters are fitted to block simulations at the same corner (see Model, below). The README
@@ -83,16 +87,26 @@ The project holds its own rows beside them, from the same run.
 
 | row | condition | limit | worst | at |
 |---|---|---|---|---|
-| mirror_copy | I_exp master against S_AB - S_CD, 1.0 and 0.6 uA | at most 2% | 1.62% | ff_hot |
-| two_ic_curve | converter against 2b^2 exp(x/b) at 1.0 and 0.6 uA | at most 6% | 5.99% | ss_cold_rlow |
-| rail_monotonic | largest fall of the gain as vc rises from 0 V to vdd | at most 0.05 dB | 4.1e-6 dB | ff_hot |
-| thd_bottom | bottom of the span, 200 mVpp out | at most -40 dB | -45.3 dB | ss_cold_rlow |
-| thd_middle | middle of the span, 200 mVpp out | at most -40 dB | -69.8 dB | ss_cold_rlow |
-| thd_mc_rlow | thd, worst of 10 samples at ss_cold_rlow | at most -40 dB | -70.0 dB | ss_cold_rlow |
-| powerup_normal, powerup_test | loops' distance from their operating point 1 ms after a 10 us supply ramp | at most 1 mV | 0.063 mV | ff_hot |
-| testprog_slope | test program's slope on the pad against the fit on I_exp | at most 6.9% | 0.018% | ff_hot |
+| mirror_copy | I_exp master against S_AB - S_CD, 1.0 and 0.6 uA | at most 2% | 0.69% | ff_hot |
+| two_ic_curve | converter against 2b^2 exp(x/b) at 1.0 and 0.6 uA | at most 6% | 5.75% | ss_cold_rlow |
+| rail_monotonic | largest fall of the gain as vc rises from 0 V to vdd | at most 0.05 dB | 4.2e-6 dB | ff_hot |
+| thd_bottom | bottom of the span, 200 mVpp out | at most -40 dB | -46.2 dB | ss_cold_rlow |
+| thd_middle | middle of the span, 200 mVpp out | at most -40 dB | -67.7 dB | ss_cold_rlow |
+| thd_mc_rlow | thd, worst of 10 samples at ss_cold_rlow | at most -40 dB | -66.8 dB | ss_cold_rlow |
+| powerup_normal, powerup_test | mirror and pad loops' distance from their operating point 1 ms after a 10 us supply ramp | at most 1 mV | 0.056 mV | ff_hot |
+| testprog_slope | test program's slope on the pad against the fit on I_exp | at most 6.9% | 0.016% | ff_hot_rhigh |
 | testprog_intercept | the same for the intercept | at most 3.1% | 0.056% | ff_hot |
-| testprog_err | the same for the conformity | at most 8.8 points | 0.0018 points | ff_hot |
+| testprog_err | the same for the conformity | at most 8.8 points | 0.0013 points | ff_hot |
+| power_rail | power at the top of the span, tm low | at most 90 uW | 65.9 uW | ff_hot |
+| gain_cm | gain at 0.55 and 1.0 V of input common mode against 0.75 V, bottom, middle and top of the span | at most 1.0 dB | 0.41 dB | ss_cold |
+| thd_cm | thd at 0.55 and 1.0 V of input common mode | at most -40 dB | -69.0 dB | ss_cold_rlow |
+| supply_rej_mc | differential output from 1 V on vdd over the gain, 100 Hz to 10 kHz, top of the span, worst of 10 samples | at most -60 dB | -70.2 dB | tt |
+| gain_vdd_sens | gain swing for 10 mV of vdd ripple at 100 Hz and 10 kHz, top of the span | at most 0.05 dB | 0.047 dB | tt |
+| gain_lin_rlow_mc | gain_lin, worst of 10 samples at ss_cold_rlow | at most 1.2 dB | 1.16 dB | ss_cold_rlow |
+| noise_margin | noise, at every corner | at most 25 uVrms | 22.0 uVrms | ff_hot_rhigh |
+| dc_span_mc | differential output DC over the span, quiet input, worst of 10 samples | at most 5 mV | 0.37 mV | tt |
+| lf_droop | gain at 100 Hz against 1 kHz, bottom, middle and top of the span | at most 0.5 dB | 0.28 dB | ss_cold_rlow |
+| servo_startup_mc | time from a 10 us supply ramp until the output DC is within 5 mV of final, worst of 10 samples | at most 200 ms | 61.6 ms | tt |
 
 ## Gain
 
@@ -101,11 +115,11 @@ the span at I_C = 1.0 uA.
 
 | corner | bottom, -0.20 V (dB) | middle, 0 V (dB) | top, +0.20 V (dB) | range (dB) |
 |---|---|---|---|---|
-| tt | 1.3 | 14.3 | 25.5 | 24.25 |
-| ss_cold | 2.0 | 14.3 | 25.0 | 22.97 |
-| ff_hot | 0.1 | 13.9 | 26.2 | 26.02 |
-| ss_cold_rlow | -1.6 | 13.0 | 26.2 | 27.82 |
-| ff_hot_rhigh | 4.0 | 15.2 | 25.0 | 20.99 |
+| tt | 6.4 | 19.2 | 30.4 | 24.03 |
+| ss_cold | 7.3 | 19.5 | 30.2 | 22.92 |
+| ff_hot | 4.3 | 17.8 | 29.8 | 25.56 |
+| ss_cold_rlow | 3.8 | 18.4 | 31.6 | 27.78 |
+| ff_hot_rhigh | 8.1 | 19.1 | 28.7 | 20.63 |
 
 The slope of the gain follows 1/R of res_high_po through the transconductor, so the range is widest with low
 resistors and narrowest with high ones. The absolute gain also moves with temperature through the input pairs'
@@ -125,33 +139,35 @@ points from vc = 0 V to vdd.
 
 | vc - vcref (V) | -0.25 (vc = 0 V) | -0.196 | +0.002 | +0.20 | +0.29 | +0.47 | +1.55 (vc = vdd) |
 |---|---|---|---|---|---|---|---|
-| transistors (dB) | -0.34 | 1.50 | 14.39 | 25.55 | 29.47 | 30.25 | 31.12 |
-| model (dB) | beyond its limits | 1.53 | 14.38 | 25.58 | 29.63 | beyond its limits | beyond its limits |
+| transistors (dB) | 4.75 | 6.57 | 19.32 | 30.41 | 34.34 | 35.13 | 36.01 |
+| model (dB) | beyond its limits | 6.60 | 19.31 | 30.44 | 34.49 | beyond its limits | beyond its limits |
 
 The row rail_monotonic holds the gain's largest fall as vc rises over the rail at both values of I_C, at most
-4.1e-6 dB over the five corners (gain_rail, `signoff run signoff/rajvga.toml`).
+4.2e-6 dB over the five corners (gain_rail, `signoff run signoff/rajvga.toml`).
 
 ## Largest clean output
 
 The largest differential output with THD at or under -40 dB, at 1 kHz, is this. It comes from transistors, from
 `signoff sim signoff/rajvga.toml thd_level --corner C --at vcpoint=-0.2,0,0.2 --samples 0`, which sweeps the
-output from 50 mVpp to 2 Vpp. At ff_hot and the top of the span the sweep stays under -40 dB up to its last level.
+output from 50 mVpp to 2 Vpp (the tt runs by `make plots`).
 
 | corner | bottom (Vpp) | middle (Vpp) | top (Vpp) |
 |---|---|---|---|
-| tt | 0.42 | 1.24 | 1.81 |
-| ss_cold | 0.51 | 1.31 | 1.55 |
-| ff_hot | 0.33 | 1.07 | at least 1.96 |
-| ss_cold_rlow | 0.25 | 0.94 | 1.82 |
-| ff_hot_rhigh | 0.59 | 1.34 | 1.70 |
+| tt | 0.44 | 1.08 | 1.38 |
+| ss_cold | 0.49 | 0.92 | 1.03 |
+| ff_hot | 0.32 | 0.96 | 1.67 |
+| ss_cold_rlow | 0.27 | 0.87 | 1.42 |
+| ff_hot_rhigh | 0.49 | 1.04 | 1.22 |
 
 The clean level falls toward the bottom of the span because the cells' tails are smallest there. It stays above
-the AGC's regulated 200 mVpp at every corner.
+the AGC's regulated 200 mVpp at every corner, by 0.07 Vpp at the least (ss_cold_rlow, bottom of the span).
 
 ## THD
 
-At the top of the span and 200 mVpp out, THD is -88.0 dB or better over the five corners (thd row). At the bottom
-and middle of the span it is -45.3 and -69.8 dB or better (thd_bottom and thd_middle, worst at ss_cold_rlow).
+At the top of the span and 200 mVpp out, THD is -69.4 dB or better over the five corners (thd row). At the bottom
+and middle of the span it is -46.2 and -67.7 dB or better (thd_bottom and thd_middle, worst at ss_cold_rlow). At
+the crossings it is -59.3 dB or better at the top (ss_hot), and -52.4 dB in the worst of 10 mismatch samples there
+(`signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10`).
 
 ![THD against output level at tt](plots/thd_level.png)
 
@@ -160,19 +176,19 @@ The plot comes from `make plots`, which runs thd_level at tt (`--at vcpoint=-0.2
 
 ## Noise
 
-The input-referred noise at the top of the span, from 100 Hz to 10 kHz by .noise, is 18.8 uVrms at tt, 19.7 at
-ss_cold, 18.1 at ff_hot, 15.2 at ss_cold_rlow and 23.3 at ff_hot_rhigh (noise row, `signoff run
+The input-referred noise at the top of the span, from 100 Hz to 10 kHz by .noise, is 17.2 uVrms at tt, 17.5 at
+ss_cold, 17.6 at ff_hot, 13.9 at ss_cold_rlow and 22.0 at ff_hot_rhigh (noise row, `signoff run
 signoff/rajvga.toml`). Spot densities from `signoff sim signoff/rajvga.toml noise_density --corner C --samples 0`
 are these.
 
 | corner | 100 Hz (nV/rtHz) | 1 kHz (nV/rtHz) | 10 kHz (nV/rtHz) | 100 Hz to 10 kHz (uVrms) |
 |---|---|---|---|---|
-| tt | 298.7 | 196.0 | 184.6 | 18.84 |
-| ss_cold | 325.8 | 205.6 | 191.9 | 19.67 |
-| ff_hot_rhigh | 347.3 | 240.8 | 229.5 | 23.30 |
+| tt | 256.4 | 178.6 | 168.4 | 17.17 |
+| ss_cold | 268.8 | 183.0 | 171.0 | 17.50 |
+| ff_hot_rhigh | 311.3 | 227.8 | 216.8 | 22.01 |
 
-gain1 sets most of it. The model gives gain1 163.9 nV/rtHz white with a flicker corner at 143 Hz, and
-gain2 388.5 nV/rtHz with its corner at 251 Hz, referred to its own input (`make model-noise`, tt).
+gain1 sets most of it. The model gives gain1 158.8 nV/rtHz white with a flicker corner at 130 Hz, and
+gain2 450.3 nV/rtHz with its corner at 167 Hz, referred to its own input (`make model-noise`, tt).
 
 ![Input noise density](plots/noise_density.png)
 
@@ -181,41 +197,86 @@ The plot comes from `make plots`, which runs noise_density at tt, ss_cold and ff
 
 ## Power
 
-| corner | vdd | power at the top of the span (uW) | supply current (uA) |
-|---|---|---|---|
-| tt | 1.80 V | 84.1 | 46.7 |
-| ss_cold | 1.62 V | 73.5 | 45.4 |
-| ss_cold_rlow | 1.62 V | 76.5 | 47.2 |
-| ff_hot | 1.98 V | 95.3 | 48.1 |
-| ff_hot_rhigh | 1.98 V | 91.9 | 46.4 |
+| corner | vdd | supply current, bottom of the span (uA) | supply current, top (uA) | power at the top (uW) |
+|---|---|---|---|---|
+| tt | 1.80 V | 26.7 | 32.2 | 57.9 |
+| ss_cold | 1.62 V | 26.1 | 31.2 | 50.5 |
+| ff_hot | 1.98 V | 27.4 | 33.3 | 65.9 |
+| ss_cold_rlow | 1.62 V | 26.1 | 32.5 | 52.7 |
+| ff_hot_rhigh | 1.98 V | 27.3 | 32.0 | 63.4 |
 
-The figure at tt is the power row of `signoff run signoff/rajvga.toml`, and the others come from `signoff sim
-signoff/rajvga.toml power --corner C --samples 0`. Each includes the 1 uA of ibias and the 1 uA of ic that the
-bench draws from vdd. The specification binds power at tt, 1.8 V and the top of the span, where it is met. At
-1.98 V the draw is above 90 uW, and `signoff/pending` lists it. The powerup runs give an idle supply current of
-38.1 to 40.0 uA over the five corners.
+The power column is the row power_rail of `signoff run signoff/rajvga.toml` (the specification's power row binds
+tt alone), and the currents come from `signoff sim signoff/rajvga.toml supply_budget --corner C --samples 0`, which
+reads each block's and each branch's current. Each includes the 1 uA of ibias and the 1 uA of ic that the bench
+draws from vdd. At the five crossings the power at the top of the span is 50.5 to 64.6 uW (`signoff sim
+benches/crossings/crossings.toml power --corner C --samples 0`). The powerup runs give an idle supply current of
+26.1 to 27.4 uA over the five corners.
+
+At tt, the top of the span draws 4.6 uA in rajvga_bias, 4.5 in rajvga_vi, 9.2 in rajvga_expmir (2G twice, I_exp
+and the two 1 uA followers), 5.2 in rajvga_gain1 (its 2.4 uA input tail and 4 I_exp), 5.1 in rajvga_gain2, 0.9
+in rajvga_load's common-mode divider, 0.7 in rajvga_servo and 2.0 in the two pins. The README gives every branch.
+
+## Input common mode
+
+The gain at the bottom, middle and top of the span stays within 0.41 dB of its value at 0.75 V for an input
+common mode of 0.55 V and of 1.0 V at the five corners (row gain_cm, worst at ss_cold and 0.55 V), and THD at the
+top of the span stays at -69.0 dB or lower (row thd_cm), from `signoff run signoff/rajvga.toml`. At the
+crossings the gain stays within 0.25 dB (`signoff sim benches/crossings/crossings.toml gain_cm --corner C
+--samples 0`). gain1's input pair and diodes are lvt devices, so the pair keeps about 0.3 V of VDS at 1.0 V of
+input common mode at ss_cold and 1.62 V.
+
+## Offset and the DC servo
+
+A DC servo integrates the difference of the output loads' centre taps and corrects gain1 at its diode nodes. It
+makes the chain a high-pass whose corner follows the gain: 1.0 to 1.4 Hz at the bottom of the span and 13 to
+26 Hz at the top over the five corners. From `signoff run signoff/rajvga.toml`:
+
+- The differential output DC moves by at most 0.37 mV over the span with a quiet input, worst of 10 mismatch
+  samples at tt (dc_span_mc), so the gain can move without a step at the output.
+- The output DC is the servo's own offset, -4.2 to +4.7 mV over the same samples. Referred to the input by the
+  gain at tt, the untrimmed offset is at most 2.2 mV at the bottom of the span and 0.14 mV at the top.
+- The gain at 100 Hz stays within 0.28 dB of the gain at 1 kHz at the bottom, middle and top of the span
+  (lf_droop), so the noise band from 100 Hz is kept.
+- After a 10 us supply ramp the output DC is within 5 mV of its final value within 61.6 ms, worst of 10 samples
+  at tt (servo_startup_mc).
+
+At fs, 1.62 V, 70 C with low resistors (a crossing, outside CI) the servo has almost no loop gain, and the output
+DC there is not held; `signoff/pending` lists it.
+
+## Supply rejection
+
+From 1 V on vdd, the differential output referred to the input is -70.2 dB or lower from 100 Hz to 10 kHz at the
+top of the span, worst of 10 mismatch samples at tt (supply_rej_mc). 10 mV of ripple at 100 Hz or 10 kHz moves
+the gain by at most 0.047 dB pp at the top of the span over the five corners (gain_vdd_sens). Both come from
+`signoff run signoff/rajvga.toml`. Lower in the span the gain moves more: 0.114 dB pp at the bottom and 0.068 dB
+at the middle at tt (`signoff sim signoff/rajvga.toml vdd_ripple --corner tt --samples 0 --at
+vcpoint=-0.2,0`), and at the top 0.073 dB at ss_hot and 0.057 dB at ff_lowv_hot (crossings). The swing
+scales with the ripple, so 4 mV of ripple keeps it under 0.05 dB at the bottom of the span at tt.
 
 ## Settling
 
 Fast settling is the reason the converter works in saturation rather than in weak inversion, whose devices
 settle slowly at these currents. The gain settles to within 0.5 dB of its final value after a full-span step of
 vc (1 us edges, -0.20 to +0.20 V and back) in these times. They come from transistors, by `make settle`, which
-runs `signoff sim signoff/rajvga.toml vc_step --corner tt,ss_cold --samples 0`.
+runs `signoff sim signoff/rajvga.toml vc_step --corner tt,ss_cold --samples 0`. The bench reads the gain as the
+output's instantaneous amplitude for a 10 kHz tone, from a sine and a cosine run of each sign, because the DC
+servo takes a DC input out of the output.
 
 | corner | step up (us) | step down (us) |
 |---|---|---|
-| tt | 13.3 | 26.2 |
-| ss_cold | 13.2 | 26.6 |
+| tt | 18.2 | 36.6 |
+| ss_cold | 18.6 | 37.7 |
 
-The step down, toward low gain, takes about twice as long as the step up, and neither moves by more than 0.4 us
-between the two corners.
+The step down, toward low gain, takes about twice as long as the step up, and neither moves by more than 1.1 us
+between the two corners. The DC servo is far slower (its corner is 1 to 26 Hz), so it plays no part in these
+times.
 
 ## Converter and its two values of I_C
 
 I_C sets the converter's input range. At 1.0 uA the span is +-0.20 V and at 0.6 uA it is +-0.12 V, so the gain's
 slope in dB/V rises as I_C falls. The converter's curve, as 4G I_exp with G = S_CD/2, is compared with
-2b^2 exp((I_i - x0)/b), fitted at each I_C. The worst error is 5.99% (ss_cold_rlow, 0.6 uA) and 4.08% at tt
-(row two_ic_curve, conv_law, `signoff run signoff/rajvga.toml`). b is 0.88 to 0.93 I_C at 1.0 uA and 0.94 to
+2b^2 exp((I_i - x0)/b), fitted at each I_C. The worst error is 5.75% (ss_cold_rlow) and 4.08% at tt
+(row two_ic_curve, conv_law, `signoff run signoff/rajvga.toml`). b is 0.88 to 0.94 I_C at 1.0 uA and 0.94 to
 1.01 I_C at 0.6 uA. The note "Converter curve at two values of I_C" gives the mapping and every corner.
 
 ![Converter at two values of I_C](plots/converter_two_ic.png)
@@ -226,13 +287,13 @@ The plot comes from `make converter_plot`, which runs `signoff sim signoff/rajvg
 ## Test mode
 
 With tm high, the test mux opens the signal path and routes a cascoded 1:1 copy of I_exp to tpad. A small loop
-holds the copy's drain at the I_exp master's drain, so the pad current stays within 0.074% of I_exp over the five
-corners and within 0.67% under mismatch, for tpad anywhere from 0 to 1.0 V (pad_err, pad_err_mc). The production
+holds the copy's drain at the I_exp master's drain, so the pad current stays within 0.071% of I_exp over the five
+corners and within 0.57% under mismatch, for tpad anywhere from 0 to 1.0 V (pad_err, pad_err_mc). The production
 tester steps vc over the span, reads tpad at each step, and passes the table to the test program
 (`python3 -m testprog`), which fits slope, intercept and conformity and judges the part. The guide "Production
 test program" gives its step plan, its limits and its data file. On the testpad bench's pad current at tt
-(`signoff sim signoff/rajvga.toml testprog --corner tt --samples 0`) it reads 33.63 dB/V, 0.3488 uA at vcref and
-4.29% conformity.
+(the testprog row of `signoff run signoff/rajvga.toml` at tt) it reads 33.60 dB/V, 0.3494 uA at vcref and 4.29%
+conformity.
 
 ## Model
 
@@ -247,19 +308,21 @@ span.
 
 | corner | model_err (dB) | model_range (dB) | chain range (dB) | Gm (uS) |
 |---|---|---|---|---|
-| tt | 0.033 | 24.25 | 24.25 | 3.52 |
-| ss_cold | 0.022 | 22.93 | 22.97 | 3.26 |
-| ff_hot | 0.030 | 26.05 | 26.02 | 3.84 |
-| ss_cold_rlow | 0.020 | 27.85 | 27.82 | 4.18 |
-| ff_hot_rhigh | 0.019 | 21.00 | 20.99 | 2.99 |
+| tt | 0.037 | 24.04 | 24.04 | 3.52 |
+| ss_cold | 0.023 | 22.90 | 22.94 | 3.26 |
+| ff_hot | 0.025 | 25.58 | 25.57 | 3.84 |
+| ss_cold_rlow | 0.019 | 27.83 | 27.80 | 4.18 |
+| ff_hot_rhigh | 0.017 | 20.64 | 20.64 | 2.99 |
 
 The model is valid between the control limits (vc - vcref from -0.232 to +0.29 V at tt), where it is within
-0.17 dB of the transistors over the whole rail record. Beyond the limits the transistor gain flattens and the
+0.14 dB of the transistors over the whole rail record. Beyond the limits the transistor gain flattens and the
 model's does not, and the rail record marks those points invalid. Its THD and clean-level law is valid up to the
-clean level. It holds only the input pairs' law, so at tt it gives 0.43, 1.25 and 2.47 Vpp at the bottom, middle
-and top, against 0.42, 1.24 and 1.81 Vpp from transistors, and misses whatever else limits the swing at the top
-(`make model-clean`). Its noise at the top of the span is 18.79 uVrms against 18.84 uVrms from the chain's .noise
-at tt (`make model-noise`).
+clean level. It holds only the input pairs' law, so at tt it gives 0.37, 1.11 and 2.31 Vpp at the bottom, middle
+and top, against 0.44, 1.08 and 1.38 Vpp from transistors, and misses whatever else limits the swing at the top
+(`make model-clean`; its DC transfer of gain1 is taken with the servo's sense inputs tied together, so that the
+servo does not take the DC away). Its noise at the top of the span is 17.16 uVrms against 17.17 uVrms from the
+chain's .noise at tt (`make model-noise`). The model leaves out the DC servo, whose high-pass lies below 26 Hz,
+outside the band it is used in.
 
 ## Layout
 
@@ -272,18 +335,17 @@ from `doc/plots/core_layout.py`.
 ## What is not covered
 
 - Only rajvga_core is drawn. The other blocks are schematics with estimated wire loads, so the area of the whole
-  IP is not known, and no figure comes from a fully extracted layout. The core's extraction holds capacitance
-  only.
-- Power at 1.98 V is 91.9 to 95.3 uW, above 90 uW. The specification binds power at tt only.
-- gain_lin under mismatch at ss_cold_rlow reaches 1.42 dB in one of 10 samples. The locked mismatch rows are run
-  at tt only.
-- At fs, 1.62 V, 70 C with low resistors (a crossing run outside CI), mirror_copy reaches 3.54% at the bottom of
-  the span at 0.6 uA.
-- At 1.0 V of input common mode, at ss_cold, gain1 loses 6.4 dB of gain.
-- The converter's aim of 5% and 11.5 dB at every corner is missed by a little (5.22% and 11.20 dB), inside the
+  IP is not known (the devices alone hold 41,373 um2 of gate, 2,798 um2 of resistor and 80,000 um2 of MIM), and
+  no figure comes from a fully extracted layout. The core's extraction holds capacitance only.
+- At the fs crossing (fs, 1.62 V, 70 C, low resistors, outside CI) the DC servo has almost no loop gain.
+- 10 mV of supply ripple moves the gain by more than 0.05 dB below the top of the span (0.114 dB at the bottom at
+  tt) and at the top at two crossings.
+- The converter's aim of 5% and 11.5 dB at every corner is missed by a little (5.27% and 11.18 dB), inside the
   specification's limits.
-- Bandwidth, input impedance, PSRR, CMRR, slew rate and ESD were not simulated. The output was only run into
-  1 pF a side.
-- The model does not cover the gain beyond the control limits, nor distortion above the clean level.
+- The output common mode reaches 1.01 V at ff_hot, 10 mV above the input range that the rows run.
+- Bandwidth, input impedance, CMRR, slew rate and ESD were not simulated. The output was only run into 1 pF a
+  side. Recovery from overload and the saturation survey of the review were not rerun on this design.
+- The model does not cover the gain beyond the control limits, distortion above the clean level, or the DC
+  servo's high-pass below 26 Hz.
 
-`signoff/pending` lists the second to the sixth of these with their reasons.
+`signoff/pending` lists the second to the fourth of these with their reasons.

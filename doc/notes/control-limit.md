@@ -48,7 +48,13 @@ slow, cold corners, and at 0.6 uA the rail reaches twice the span below vcref. T
 The feedback ratio is not what it seems: the W = 40 output device against its W = 4 diode gave 7 times rather
 than 10 at ss_cold_rlow, and the twelfth slices carry 1/8.9 to 1/9.2 of the main devices' current because their
 drains sit at other voltages. A limit that holds the floor flat at every corner needs slices whose drains track
-the main devices', which is left open with the case in `signoff/pending`.
+the main devices', which is left open.
+
+On the final circuit the case holds without moving the knee. The row gain_lin_rlow_mc runs gain_law with 10
+fixed-seed samples at ss_cold_rlow in every `signoff run signoff/rajvga.toml`, and gives 0.80 to 1.16 dB, worst
+1.161 dB in sample 10 (sample 2, which gave 1.42 dB before, now gives 0.88 dB). The limit is 1.2 dB, so the margin
+is 0.04 dB. The control limits and their knee are as they were. The chain around them changed (gain1's cell, the
+references, the DC servo), and which of those changes moved the figure most was not isolated.
 
 ## Result
 

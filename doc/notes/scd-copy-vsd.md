@@ -22,5 +22,10 @@ At fs, 1.62 V and 70 C with res and cap low, outside CI, mirror_err_pct reached 
 0.6 uA (`signoff sim benches/crossings/crossings.toml conv_law --corner fs_hot_rlow --samples 0`, extracted core).
 The fast PMOS sits at a lower VSG, so the copy's cascode drain node cdc sits lower and the copy's cascode comes
 close to triode with sab 98 mV above scd. A second sab follower (XFA doubled, sab about 25 mV lower) brought it
-to 1.93%, but raised conv_err by 0.13 to 0.18 points at ss_cold, ff_hot and fs_hot_rlow, so it was not kept. The
-case stands in `signoff/pending`.
+to 1.93%, but raised conv_err by 0.13 to 0.18 points at ss_cold, ff_hot and fs_hot_rlow, so it was not kept.
+
+The followers then changed for supply rejection (see the note on supply rejection): each now sits in its own
+p-well with its body on its source, the sab follower is a regular-VT W=100 L=1 device and the scd follower W=2
+L=6, both at 1 uA, which moved both summing nodes. The same crossing run (`signoff sim
+benches/crossings/crossings.toml conv_law --corner fs_hot_rlow --samples 0`, in the crossings run of the README) gives mirror_err_pct 1.82% at fs_hot_rlow, bottom of the span at 0.6 uA, within the 2%, with
+conv_err 4.80% there. The case is closed; the margin is 0.18 points.
