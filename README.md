@@ -330,7 +330,10 @@ model_clean. `signoff run` skips them, and you run them with `make bench` or the
 The production test program is `python3 -m testprog FILE --ic 1.0`, and the guide "Production test program"
 describes it. The datasheet is `doc/datasheet.md`.
 
-`make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. @@RUNTIMES
+`make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores,
+`.ci/run` on a clean clone with an empty HOME took 9.1 min of wall time: `signoff run signoff/rajvga.toml` 8.9 min
+(6.7 min for the rows, 2.2 min for the two faults), `signoff run signoff/rajvga_core.toml` under 1 min, and the
+232 tests 4 s. The figures of that run are the same, to the printed digit, as those of the README's tables.
 
 ## Layout of the project
 
