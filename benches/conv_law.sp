@@ -2,7 +2,7 @@
 .include benches/pins.spice
 
 * leaves wired as in rajvga.spice, with probes on the master, both summing nodes and the control current
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv1 isv2 rajvga_bias
 Xvi vdd 0 vc vcref ii ivi ilimhi ilimlo rajvga_vi
 Vprobe_ii ii ia 0
 Xcore vdd 0 ia ib ivc sab_core scd_core rajvga_core
@@ -10,10 +10,11 @@ Xexpmir vdd 0 sab scd iexp dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_exp iexp sab 0
 Vprobe_sab sab sab_core 0
 Vprobe_scd scd scd_core 0
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs1_p ofs1_n rajvga_gain1
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 ofs2_p ofs2_n rajvga_gain2
 Xload vdd 0 outp_i outn_i senp senn rajvga_load
-Xservo vdd 0 senp senn isv ofs_p ofs_n rajvga_servo
+Xservo1 vdd 0 mid_p mid_n isv1 ofs1_p ofs1_n rajvga_servo1
+Xservo2 vdd 0 senp senn isv2 ofs2_p ofs2_n rajvga_servo2
 Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
 * quiet input at its common mode, 1 kOhm a side

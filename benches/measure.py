@@ -89,15 +89,15 @@ def harmonics(time, signal, fundamental, count=10):
     step = np.diff(time)
     if np.any(step <= 0) or np.max(np.abs(step / np.mean(step) - 1)) > 1e-6:
         raise MeasureError("record is not uniformly sampled")
-    duration = time[-1] - time[0] + np.mean(step)
-    periods = duration * fundamental
-    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
-        # the record may hold both end points of the window
-        duration -= np.mean(step)
-        periods = duration * fundamental
+    periods = (time[-1] - time[0] + np.mean(step)) * fundamental
+    closed = (time[-1] - time[0]) * fundamental
+
+    # the record may hold both end points of the window; a fine step leaves both counts near a whole number
+    if abs(closed - round(closed)) < abs(periods - round(periods)):
+        periods = closed
         time, signal = time[:-1], signal[:-1]
-        if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
-            raise MeasureError(f"record spans {periods:.4g} periods, not a whole number")
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasureError(f"record spans {periods:.4g} periods, not a whole number")
     phase = 2 * math.pi * fundamental * (time - time[0])
     amplitudes = []
     for order in range(1, count + 1):
@@ -243,10 +243,10 @@ def run_loop(folder):
     print(f"pm_deg = {min(margins):.4g}")
 
 
-def record_distortion(path):
-    """Output level in mVpp, THD, second and third harmonic in dB of one 1 kHz record."""
+def record_distortion(path, fundamental=1e3):
+    """Output level in mVpp, THD, second and third harmonic in dB of one record of a tone at fundamental (Hz)."""
     table = read_table(path, 2)
-    amplitudes = harmonics(table[:, 0], table[:, 1], 1e3)
+    amplitudes = harmonics(table[:, 0], table[:, 1], fundamental)
     total, second, third = distortion_db(amplitudes)
     return 2 * amplitudes[0] * 1000, total, second, third
 
@@ -312,6 +312,25 @@ def run_thd_low(folder):
         print_distortion(f"thd_{point}", level, total, second, third)
         worst = total if worst is None else max(worst, total)
     print(f"thd_low_db = {worst:.4g}")
+
+
+THD_LOW_TONE_HZ = 100
+THD_LOW_TONE_RECORDS = (("thd_100", "thd_low_tone_200.txt", 200), ("thd_100_400", "thd_low_tone_400.txt", 400))
+
+
+def run_thd_low_tone(folder):
+    records = []
+    for prefix, name, asked in THD_LOW_TONE_RECORDS:
+        record = record_distortion(os.path.join(folder, name), THD_LOW_TONE_HZ)
+
+        # a level far from the one asked means the bench set its input wrong
+        if abs(record[0] / asked - 1) > 0.1:
+            raise MeasureError(f"{name}: {record[0]:.4g} mVpp out, {asked} mVpp asked")
+        records.append((prefix, record))
+
+    # both records judged before either is printed
+    for prefix, record in records:
+        print_distortion(prefix, *record)
 
 
 THD_LEVELS_MVPP = (50, 100, 200, 300, 450, 650, 900, 1200, 1600, 2000)
@@ -565,7 +584,8 @@ def run_settle(folder):
     print(f"settle_down_us = {settle_down * 1e6:.4g}")
 
 
-COMMANDS = {"conv": run_conv, "gain": run_gain, "loop": run_loop, "thd": run_thd, "thd_low": run_thd_low, "pad": run_pad,
+COMMANDS = {"conv": run_conv, "gain": run_gain, "loop": run_loop, "thd": run_thd, "thd_low": run_thd_low,
+            "thd_low_tone": run_thd_low_tone, "pad": run_pad,
             "core": run_core, "rail": run_rail, "settle": run_settle,
             "testprog": run_testprog, "thd_level": run_thd_level, "ripple": run_ripple, "noise_density": run_noise_density}
 

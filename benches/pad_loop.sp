@@ -3,14 +3,15 @@
 .param tmpin = 1.8
 
 * leaves wired as in rajvga.spice, the pad loop broken between its amplifier and the cascode gate
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv1 isv2 rajvga_bias
 Xvi vdd 0 vc vcref ia ivi ilimhi ilimlo rajvga_vi
 Xcore vdd 0 ia ib ivc sab scd rajvga_core
 Xexpmir vdd 0 sab scd sab dexp vgexp vgexp vgcd vgcd rajvga_expmir
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs1_p ofs1_n rajvga_gain1
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 ofs2_p ofs2_n rajvga_gain2
 Xload vdd 0 outp_i outn_i senp senn rajvga_load
-Xservo vdd 0 senp senn isv ofs_p ofs_n rajvga_servo
+Xservo1 vdd 0 mid_p mid_n isv1 ofs1_p ofs1_n rajvga_servo1
+Xservo2 vdd 0 senp senn isv2 ofs2_p ofs2_n rajvga_servo2
 Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg_drive vcg rajvga_tmux
 Vloop vcg_drive vcg DC 0 AC 0
 Iloop 0 vcg DC 0 AC 0

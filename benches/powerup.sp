@@ -29,15 +29,16 @@ XRinp cm inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 
 * leaves wired as in rajvga.spice, with a probe on the master
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv1 isv2 rajvga_bias
 Xvi vdd 0 vc vcref ia ivi ilimhi ilimlo rajvga_vi
 Xcore vdd 0 ia ib ivc sab scd rajvga_core
 Xexpmir vdd 0 sab scd iexp dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_exp iexp sab 0
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs1_p ofs1_n rajvga_gain1
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 ofs2_p ofs2_n rajvga_gain2
 Xload vdd 0 outp_i outn_i senp senn rajvga_load
-Xservo vdd 0 senp senn isv ofs_p ofs_n rajvga_servo
+Xservo1 vdd 0 mid_p mid_n isv1 ofs1_p ofs1_n rajvga_servo1
+Xservo2 vdd 0 senp senn isv2 ofs2_p ofs2_n rajvga_servo2
 Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
 * Trapezoidal integration rings in the master gates' charge currents, 0.1 uA on the probe, so Gear is used.

@@ -6,7 +6,7 @@ Iibias vdd ibias 1u
 Iic vdd ic 1u
 
 * squarer A swept alone, B left without input so that it matches C and D
-Xbias vdd 0 ibias ic ia_unused ib_unused ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
+Xbias vdd 0 ibias ic ia_unused ib_unused ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv1 isv2 rajvga_bias
 Xcore vdd 0 ina inb ivc sab_core scd_core rajvga_core
 Xexpmir vdd 0 sab scd sab dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_sab sab sab_core 0

@@ -2,7 +2,7 @@
 .include benches/pins.spice
 
 * leaves wired as in rajvga.spice, each block's vdd through its own probe
-Xbias vdd_bias 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
+Xbias vdd_bias 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv1 isv2 rajvga_bias
 Vprobe_bias vdd vdd_bias 0
 Xvi vdd_vi 0 vc vcref ia ivi ilimhi ilimlo rajvga_vi
 Vprobe_vi vdd vdd_vi 0
@@ -10,14 +10,16 @@ Xcore vdd_core 0 ia ib ivc sab scd rajvga_core
 Vprobe_core vdd vdd_core 0
 Xexpmir vdd_expmir 0 sab scd sab dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_expmir vdd vdd_expmir 0
-Xgain1 vdd_gain1 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
+Xgain1 vdd_gain1 0 inp inn mid_p mid_n vgexp iref1 ofs1_p ofs1_n rajvga_gain1
 Vprobe_gain1 vdd vdd_gain1 0
-Xgain2 vdd_gain2 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xgain2 vdd_gain2 0 mid_p mid_n outp_i outn_i vgexp iref2 ofs2_p ofs2_n rajvga_gain2
 Vprobe_gain2 vdd vdd_gain2 0
 Xload vdd_load 0 outp_i outn_i senp senn rajvga_load
 Vprobe_load vdd vdd_load 0
-Xservo vdd_servo 0 senp senn isv ofs_p ofs_n rajvga_servo
-Vprobe_servo vdd vdd_servo 0
+Xservo1 vdd_servo1 0 mid_p mid_n isv1 ofs1_p ofs1_n rajvga_servo1
+Vprobe_servo1 vdd vdd_servo1 0
+Xservo2 vdd_servo2 0 senp senn isv2 ofs2_p ofs2_n rajvga_servo2
+Vprobe_servo2 vdd vdd_servo2 0
 Xtmux vdd_tmux 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 Vprobe_tmux vdd vdd_tmux 0
 
@@ -42,7 +44,7 @@ while k < 2
   else
     set point = top
   end
-  foreach block bias vi core expmir gain1 gain2 load servo tmux
+  foreach block bias vi core expmir gain1 gain2 load servo1 servo2 tmux
     let current = i(vprobe_$block) * 1e6
     echo "i_{$block}_{$point}_ua = $&current"
   end
@@ -150,15 +152,20 @@ while k < 2
   end
   let bu = b * 1e6
   echo "b_gain2_dc_sources_{$point}_ua = $&bu"
-  let b = 0
-  foreach u 1 2 3 4 5
-    let b = b + @m.xservo.xpr{$u}.msky130_fd_pr__pfet_01v8[id]
+  foreach servo servo1 servo2
+    let b = 0
+    foreach u 1 2 3 4 5
+      let b = b + @m.x{$servo}.xpr{$u}.msky130_fd_pr__pfet_01v8[id]
+    end
+    let bu = b * 1e6
+    echo "b_{$servo}_reference_{$point}_ua = $&bu"
+    let b = @m.x{$servo}.xpn.msky130_fd_pr__pfet_01v8[id] + @m.x{$servo}.xpq.msky130_fd_pr__pfet_01v8[id]
+    let bu = b * 1e6
+    echo "b_{$servo}_tail_reference_and_replica_{$point}_ua = $&bu"
+    let b = @m.x{$servo}.xpb4.msky130_fd_pr__pfet_01v8[id] + @m.x{$servo}.xps.msky130_fd_pr__pfet_01v8[id] + @m.x{$servo}.xpt.msky130_fd_pr__pfet_01v8[id]
+    let bu = b * 1e6
+    echo "b_{$servo}_sense_bias_{$point}_ua = $&bu"
   end
-  let bu = b * 1e6
-  echo "b_servo_reference_{$point}_ua = $&bu"
-  let b = @m.xservo.xpt1.msky130_fd_pr__pfet_01v8[id] + @m.xservo.xpt2.msky130_fd_pr__pfet_01v8[id]
-  let bu = b * 1e6
-  echo "b_servo_corrector_tail_{$point}_ua = $&bu"
   let total = -i(vdd) * 1e6
   echo "i_total_{$point}_ua = $&total"
   let k = k + 1

@@ -10,7 +10,7 @@ XRvcref vcref_s vcref 0 sky130_fd_pr__res_high_po w=0.69 l=20
 XRvc vc_s vc 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
 * transconductor into squarer A, wired as in rajvga.spice, with probes on its output and its supply
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv1 isv2 rajvga_bias
 Xvi vdd_vi 0 vc vcref ii ivi ilimhi ilimlo rajvga_vi
 Vprobe_vdd vdd vdd_vi 0
 Vprobe_ii ii ia 0

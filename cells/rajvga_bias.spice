@@ -1,5 +1,5 @@
 * rajvga bias distribution
-.subckt rajvga_bias vdd vss ibias ic ia ib ivc ivi iref1 iref2 ifab ifcd ilimhi ilimlo isv
+.subckt rajvga_bias vdd vss ibias ic ia ib ivc ivi iref1 iref2 ifab ifcd ilimhi ilimlo isv1 isv2
 
 * ibias reference, 0.5 uA NMOS units
 XNB1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA/sq, moderate inversion, VDSAT near 0.15 V
@@ -14,8 +14,9 @@ XNV1 ivi ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8
 * gain2 reference, 0.5 uA out of iref2
 XNR1 iref2 ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DC servo reference, 0.5 uA out of isv
-XNS1 isv ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* DC servo references, 0.5 uA out of isv1 and isv2
+XNS1 isv1 ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNS2 isv2 ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * follower sinks, 1 uA each
 * The least that keeps both mirror loops at 60 deg with the summing-node capacitors in rajvga_expmir.

@@ -26,81 +26,69 @@ XM24 dn inn sn vss sky130_fd_pr__nfet_01v8_lvt W=100 L=1.5 nf=1 ad=29 as=29 pd=2
 XRS1 sp tail vss sky130_fd_pr__res_high_po w=0.35 l=83 $ R_S 83 kOhm
 XRS2 sn tail vss sky130_fd_pr__res_high_po w=0.35 l=83
 
-* diodes on a shifted source, sixteen lvt units a side (W/L 1600)
-* At 1.2 uA their inversion coefficient is near 0.13 at 0 C, so their slope stays within about 12% of the
-* weak-inversion output pair's, and the copy adds little third harmonic at the bottom of the span, where the
-* input swing is largest. At W/L 800 they sat in moderate inversion (gm/ID 24.6 against 30.1 of the output
-* pair at ss_cold_rlow) and the copy alone gave 0.64% of HD3 there. Much wider, they fall under 4 U_T of VSD at
-* ff_hot and stop acting as diodes. lvt's low VSG holds dp near 0.86 V at ss_cold, so the input pair keeps
-* 0.3 V of VDS at 1.0 V of input common mode.
-XDP1 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ body on vdd, as the output pair's
-XDP2 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP3 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP4 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP5 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP6 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP7 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP8 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP9 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP10 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP11 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP12 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP13 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP14 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP15 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDP16 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN1 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN2 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN3 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN4 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN5 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN6 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN7 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN8 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN9 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN10 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN11 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN12 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN13 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN14 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN15 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XDN16 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* diodes on a shifted source, ten lvt units a side (W/L 500)
+* A diode's VSD is its VSG, and under 4 U_T its drain term bends the exponential law. At W/L 1600 and L = 1
+* they fell to 2.2 U_T at fs_hot_rlow (70 C, fast PMOS); denser and at L = 2, where lvt's VT peaks against
+* length, they keep at least 4.4 U_T at every corner. Their slope then sits further from the output pair's,
+* which costs about 1 dB of HD3 at the bottom of the span at ss_cold_rlow. lvt's low VSG holds dp near 0.78 V
+* at ss_cold, so the input pair keeps its VDS at 1.0 V of input common mode.
+XDP1 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ L = 2 for lvt's highest VT; body on vdd, as the output pair's
+XDP2 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP3 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP4 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP5 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP6 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP7 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP8 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP9 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDP10 dp dp vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN1 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ L = 2 for lvt's highest VT; body on vdd, as the output pair's
+XDN2 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN3 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN4 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN5 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN6 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN7 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN8 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN9 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XDN10 dn dn vs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XRV vdd vs vss sky130_fd_pr__res_high_po w=0.35 l=125 $ 125 kOhm at 2.4 uA, 0.3 V: the output tail's VSD, 0.36 V at ss_cold
 
-* output pair, sixteen lvt units a side (W/L 3200)
-* Twice the diodes' W/L, because com sits up to 0.1 V below vs; short L lowers VT.
-XOP1 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP2 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP3 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP4 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP5 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP6 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP7 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP8 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP9 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP10 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP11 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP12 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP13 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP14 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP15 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XOP16 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON1 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON2 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON3 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON4 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON5 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON6 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON7 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON8 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON9 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON10 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON11 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON12 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON13 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON14 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON15 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XON16 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* output pair, sixteen lvt units a side (W/L 4160)
+* Deep in weak inversion, because com sits up to 0.1 V below vs and the pair's slope must move little from
+* the bottom to the top of the span, which sets the gain range; short L lowers VT.
+XOP1 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58 $ W = 130 holds the gain range against the denser diodes
+XOP2 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP3 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP4 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP5 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP6 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP7 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP8 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP9 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP10 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP11 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP12 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP13 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP14 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP15 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XOP16 op dp com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON1 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58 $ W = 130 holds the gain range against the denser diodes
+XON2 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON3 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON4 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON5 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON6 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON7 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON8 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON9 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON10 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON11 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON12 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON13 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON14 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON15 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+XON16 on dn com vdd sky130_fd_pr__pfet_01v8_lvt W=130 L=0.5 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
 
 * cascodes, gates on vss
 * They hold the output pair's VSD; their own VSG sets the pair's drains, which leaves both devices saturated.
@@ -127,19 +115,32 @@ XRP outp cm vss sky130_fd_pr__res_high_po w=0.35 l=900 $ R_int 900 kOhm: A1 = k 
 XRN outn cm vss sky130_fd_pr__res_high_po w=0.35 l=900
 
 * output sinks
-* The loads' centre tap drives a degenerated diode that masters the sinks at 20:1 in both W/L and resistance,
-* so each sink takes 20/41 of the tail and the loads carry signal only. The degeneration holds the copy
-* without cascodes and keeps cm at 0.31 to 0.40 V at ss_cold, where gain2's PMOS tails keep their VSD.
-XKM cm cm km vss sky130_fd_pr__nfet_01v8_lvt W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1/20 of a side's sinks
-XRKM km vss vss sky130_fd_pr__res_high_po w=0.35 l=600 $ 600 kOhm, 20 times the sinks'
-XKP1 outp cm kp vss sky130_fd_pr__nfet_01v8_lvt W=200 L=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ three units, 1200 um2 a side for flicker
-XKP2 outp cm kp vss sky130_fd_pr__nfet_01v8_lvt W=200 L=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XKP3 outp cm kp vss sky130_fd_pr__nfet_01v8_lvt W=200 L=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XRKP kp vss vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kOhm, 0.05 V at the top of the span
-XKN1 outn cm kn vss sky130_fd_pr__nfet_01v8_lvt W=200 L=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XKN2 outn cm kn vss sky130_fd_pr__nfet_01v8_lvt W=200 L=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XKN3 outn cm kn vss sky130_fd_pr__nfet_01v8_lvt W=200 L=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XRKN kn vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+* The loads' centre tap drives a diode stack that masters the sinks at 20:1, so each sink takes 20/41 of the tail
+* and the loads carry signal only. Each sink is a stack of three weak-inversion devices rather than a degenerated
+* device: a stack's mismatch moves its current by a fixed fraction at any I_exp, as every other offset of the cell
+* does, so a correction at the diode nodes holds at every gain. With 30 kOhm of degeneration that fraction fell
+* by half over the span. Three in series keep the sinks' output resistance, and so the gain at the top.
+XKM1 cm cm km_1 vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 1/20 of a side's sinks
+XKM2 km_1 cm km_2 vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
+XKM3 km_2 cm vss vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
+XKP1 outp cm kp_1a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ three stacks a side, 2,000 um2 for matching and flicker
+XKP2 kp_1a cm kp_1b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP3 kp_1b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP4 outp cm kp_2a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP5 kp_2a cm kp_2b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP6 kp_2b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP7 outp cm kp_3a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP8 kp_3a cm kp_3b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP9 kp_3b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN1 outn cm kn_1a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN2 kn_1a cm kn_1b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN3 kn_1b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN4 outn cm kn_2a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN5 kn_2a cm kn_2b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN6 kn_2b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN7 outn cm kn_3a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN8 kn_3a cm kn_3b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN9 kn_3b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 * estimated wire
 Cw_tail tail vss 5f
@@ -152,7 +153,4 @@ Cw_com com vss 5f
 Cw_op op vss 5f
 Cw_on on vss 5f
 Cw_cm cm vss 5f
-Cw_km km vss 5f
-Cw_kp kp vss 5f
-Cw_kn kn vss 5f
 .ends rajvga_gain1

@@ -1,5 +1,5 @@
 * rajvga gain cell 2
-.subckt rajvga_gain2 vdd vss inp inn outp outn vgexp iref2
+.subckt rajvga_gain2 vdd vss inp inn outp outn vgexp iref2 dp dn
 
 * reference 0.5 uA, split input tails 0.625 uA each
 XPR1 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

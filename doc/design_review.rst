@@ -5,9 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 A second reading of the plan later added R11 and R12. A review of the first cut, which ran the benches at the
 crossings of the specification's ranges and at the edges of its use, added R13 to R21. The model and the
 datasheet's runs added R22 and R23. A review of the signed-off design, by the specification's owner and a reviewer
-who had no part in the design, added R24 to R29 and the cases found sound in S2. The runs of R1 to R12 are
+who had no part in the design, added R24 to R29 and the cases found sound in S2. A review of the lean design added
+R30 to R33 and the cases found sound in S3. The runs of R1 to R12 are
 those of the first cut. Where a later row changed the design, it says so, and the current figures are in the rows
-R24 to R29, in S2 and in the README. Each row gives the failing case, its severity, the fix, and
+R24 to R33, in S2, S3 and in the README. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
 schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``signoff run signoff/rajvga.toml``.
 
@@ -301,3 +302,55 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - None needed.
      - The input common mode is now held from 0.55 to 1.0 V by R26's rows. The overload recovery, the vc glitch
        and the saturation survey were not rerun on this design.
+   * - R30
+     - vc stepped from the bottom to the top of the span in 1 us with a quiet input, 10 samples at tt: the output
+       DC jumped 4.7 to 95.3 mV and decayed with the servo's time constant; a 20 ms ramp gave 4.4 to 46.0 mV. The
+       one servo cancelled gain2's offsets at gain1's diode nodes, as an offset divided by gain1's gain.
+     - breaks the AGC in use (a thump at every attack)
+     - A servo for each cell, rajvga_servo1 and rajvga_servo2, each sensing its own cell's output and correcting
+       at its own diode nodes. gain1's sinks became stacks of three weak-inversion devices, because the
+       degenerated sinks' mismatch did not grow with I_exp as the cell's other offsets do. The note on the DC
+       servos gives the design and nine attempts.
+     - ``signoff run signoff/rajvga.toml``: dc_step_mc 1.13 to 3.21 mV (10 samples at tt, against 5 mV; the
+       2 mV aim is missed), dc_ramp_mc 0.17 to 1.79 mV (against 2 mV), dc_span_mc 0.077 mV or less. Outside CI,
+       ``signoff sim benches/crossings/crossings.toml dc_step --corner ss_cold_rlow,fs_hot_rlow --samples 10``:
+       see the README's mismatch table. servo_startup_mc is missed, 232 ms against 200 ms, with seven attempts in
+       the note and a row in ``signoff/pending``.
+   * - R31
+     - THD at 100 Hz, 200 mVpp out, top of the span: -52.8 dB at tt and -49.7 dB at ss_cold_rlow, from the sense
+       pair's tanh and the loop's gain at 100 Hz.
+     - degrades audio at low tones
+     - Servo loops at a lower gain (corners 1.3 to 1.6 Hz at the bottom of the span and 3.9 to 5.7 Hz at the top,
+       24 pF integrators), servo1's sense wells on vdd. What remained was second harmonic from the sense stages'
+       pA mirrors, which act as log-domain filters on the tone's current swing.
+     - ``signoff run signoff/rajvga.toml``: thd_100 -56.4 dB (ss_cold_rlow) to -60.3 dB, -58.2 dB at tt (against
+       -55 dB; the -60 dB aim is missed); at 400 mVpp -54.5 dB at tt and -52.9 dB at ss_cold_rlow; lf_droop
+       0.16 dB or less; noise 24.5 uVrms at ff_hot_rhigh.
+   * - R32
+     - The servo's integrator loads stacked their VSG on the corrector's: the corrector tail sat 7 mV under VDSAT
+       at ff_hot, and at fs, 1.62 V, 70 C, res low the loop lost its DC gain (0.3 dB of attenuation), so the
+       output DC moved 44.5 mV over the span under mismatch.
+     - breaks the servo at a crossing, a margin of a few mV at a CI corner
+     - A mirror-loaded OTA on a replica node: the corrector's reference is a replica finger over a resistor, and
+       the mirror runs at the replica's current density, so no weak-inversion VSG stacks on another.
+     - ``signoff run signoff/rajvga.toml``: servo_atten 57.0 dB or more at the five corners; outside CI 55.0 dB or
+       more at the five crossings. servo_headroom (design bench, ten corners): servo1 121 mV or more above VDSAT;
+       servo2 72 mV or more but at sf_cold (31 mV) and fs_hot_rlow (28 mV), listed in ``signoff/pending``.
+       dc_span at fs_hot_rlow under mismatch: see the README's mismatch table.
+   * - R33
+     - gain1's diodes held 109 mV of VSD at ff_hot (3.7 U_T) and 56 mV at fs_hot_rlow (1.9 U_T).
+     - thin margin; the translinear copy distorts where it fails
+     - Ten lvt diodes of W=100 L=2 a side (W/L 500), where lvt's threshold peaks against length, and an output pair
+       of W/L 4160 that keeps the gain range. The note on the Gilbert cells gives eight attempts.
+     - ``signoff sim benches/crossings/crossings.toml gain1_diodes --corner`` (ten corners): 4.39 U_T or more,
+       least at fs_hot_rlow. thd_bottom -43.7 dB at ss_cold_rlow and -46.6 dB or lower at the nine other corners:
+       the -45 dB asked of the margin is missed at one corner, listed in ``signoff/pending``. gain_lin_rlow_mc
+       rose to 1.22 dB, missed, with three attempts in the note.
+   * - S3
+     - Found sound by the review of R30 to R33: the settled output DC over the span under mismatch; recovery from
+       ten times the normal input at 1 kHz and at 100 Hz; headroom of every gain-cell device at four corners; the
+       README's THD at 1 kHz.
+     - none
+     - None needed.
+     - Not rerun on this design: the overload recovery and the gain-cell headroom survey. The settled output DC
+       is the row dc_span_mc, and the THD at 1 kHz the row thd.

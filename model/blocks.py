@@ -14,7 +14,7 @@ class SimulationError(Exception):
 
 # the converter as the tail driver: leaves wired as in rajvga.spice, probes on the master and both summing nodes
 CONVERTER = """\
-Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv rajvga_bias
+Xbias vdd 0 ibias ic ia ib ivc ivi iref1 iref2 vgexp vgcd ilimhi ilimlo isv1 isv2 rajvga_bias
 Xcore vdd 0 ia ib ivc sab_core scd_core rajvga_core
 Xexpmir vdd 0 sab scd iexp dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_exp iexp sab 0
@@ -41,19 +41,21 @@ XRinn inn_s inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 
 # gain1 loaded by gain2, whose outputs see their own loads
 GAIN1 = """\
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs_p ofs_n rajvga_gain1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs1_p ofs1_n rajvga_gain1
+Xservo1 vdd 0 mid_p mid_n isv1 ofs1_p ofs1_n rajvga_servo1
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 ofs2_p ofs2_n rajvga_gain2
 Xload vdd 0 outp_i outn_i senp senn rajvga_load
-Xservo vdd 0 senp senn isv ofs_p ofs_n rajvga_servo
+Xservo2 vdd 0 senp senn isv2 ofs2_p ofs2_n rajvga_servo2
 """
 
 # gain2 and its loads, gain1 idle on the input common mode so that the bias sees its usual loads
 GAIN2 = """\
 Xgain1 vdd 0 cm cm g1_p g1_n vgexp iref1 g1_dp g1_dn rajvga_gain1
+Xservo1 vdd 0 g1_p g1_n isv1 g1_dp g1_dn rajvga_servo1
 Vcm cm 0 0.75
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 rajvga_gain2
+Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 ofs2_p ofs2_n rajvga_gain2
 Xload vdd 0 outp_i outn_i senp senn rajvga_load
-Xservo vdd 0 senp senn isv g1_dp g1_dn rajvga_servo
+Xservo2 vdd 0 senp senn isv2 ofs2_p ofs2_n rajvga_servo2
 """
 
 DECKS = {}
@@ -212,10 +214,11 @@ wrdata chain_noise.txt inoise_spectrum
 .endc
 """
 
-# gain1 with the DC servo's sense inputs tied together: the servo then holds its corrector balanced, as in use,
-# but no longer takes the DC of the output away, so a DC sweep shows the cell's own transfer
-GAIN1_SERVO_HELD = GAIN1.replace("Xservo vdd 0 senp senn ", "Xservo vdd 0 senp senp ")
-assert GAIN1_SERVO_HELD != GAIN1
+# each cell with its DC servo's sense inputs tied together: the servo then holds its corrector near balance, as
+# in use, but no longer takes the DC of the output away, so a DC sweep shows the cell's own transfer
+GAIN1_SERVO_HELD = GAIN1.replace("Xservo1 vdd 0 mid_p mid_n ", "Xservo1 vdd 0 mid_p mid_p ")
+GAIN2_SERVO_HELD = GAIN2.replace("Xservo2 vdd 0 senp senn ", "Xservo2 vdd 0 senp senp ")
+assert GAIN1_SERVO_HELD != GAIN1 and GAIN2_SERVO_HELD != GAIN2
 
 # records only: each cell's DC transfer, differential input swept about its common mode
 DECKS["gain1_dc"] = CONVERTER_DRIVEN + GAIN1_SERVO_HELD + """\
@@ -234,7 +237,7 @@ wrdata gain1_dc.txt input output
 .endc
 """
 
-DECKS["gain2_dc"] = CONVERTER_DRIVEN + GAIN2 + """\
+DECKS["gain2_dc"] = CONVERTER_DRIVEN + GAIN2_SERVO_HELD + """\
 Vlevel mid 0 {level}
 Vmidp mid_p mid DC 0
 Emidn mid_n mid mid_p mid -1

@@ -27,7 +27,7 @@ def instances(path):
 
 def test_cells_found():
     print(f"checking {len(CELLS)} cells")
-    assert len(CELLS) == 9
+    assert len(CELLS) == 10
 
 
 @pytest.mark.parametrize("path", CELLS, ids=os.path.basename)

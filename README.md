@@ -16,9 +16,9 @@ cells square that current ratio again, so the gain in dB is twice the converter'
                            v                              |
  ic ------> [bias] --I_C, 0.8 I_C--> [core] --sab, scd--> [expmir] --vgexp--+--> gain2 tail (NMOS mirror)
  ibias ---> [bias] --bias currents to every block                          +--> [tmux] cascoded copy --> tpad
- inp, inn --> [gain1] --R_int--> [gain2] --> [load] --> [tmux] --> outp, outn             tm --> [tmux]
-                 ^                             | senp, senn
-                 +---- diode nodes <-- [servo] <+
+ inp, inn --> [gain1] --mid--> [gain2] --> [load] --> [tmux] --> outp, outn             tm --> [tmux]
+                ^ diode nodes |   ^ diode nodes   | senp, senn
+                +-- [servo1] <+   +--- [servo2] <-+
 ```
 
 ## How it works
@@ -55,11 +55,46 @@ loads, so the output common mode stays put over the span. rajvga_tmux passes the
 gates in normal mode. With tm high it opens them and routes a cascoded 1:1 copy of I_exp to tpad. A small loop
 holds the copy's drain at the I_exp master's drain.
 
-rajvga_servo holds the output DC. It integrates the difference of the output loads' centre taps on a floating
-16 pF capacitor, with a sense pair biased at about 0.065 nA, and corrects gain1 by up to 0.1 uA at its diode nodes
-through a degenerated PMOS pair. The loop is a high-pass around the chain whose corner follows the gain, 1.0 to
-1.4 Hz at the bottom of the span and 13 to 26 Hz at the top over the five corners, so the output DC no longer
-steps when the gain moves (see the note on the DC servo).
+Each Gilbert cell holds its own output DC with a servo of its own. An offset of a cell, whether at its input
+pair, diodes, output pair, sinks or sources, moves the output by a current in proportion to I_exp, just as the
+cell's gain does, and so does a current added at the cell's diode nodes. rajvga_servo1 senses gain1's outputs and
+corrects at gain1's diode nodes, and rajvga_servo2 senses the output loads' taps and corrects at gain2's, so what
+is left after a gain move is each servo's own offset. Each servo is a sense pair at about 65 pA a side with a
+mirror load, a 24 pF integrator, and a corrector pair with split tails whose fingers add up to +-0.1 uA (servo1)
+or +-25 nA (servo2) at the diode nodes. A replica of one corrector finger over a small resistor sets the
+corrector's reference, and the mirror runs at the replica's current density, so the integrator's output, the
+mirror's diode and the reference sit at one level at every corner and nothing stacks one weak-inversion VSG on
+another. servo1 has a PMOS sense pair for the interstage's 0.3 V common mode and an NMOS corrector; servo2 the
+complement for the taps' 0.9 V and gain2's NMOS diodes. Each loop is a high-pass around its cell whose corner
+follows the cell's gain (see the note on the DC servos).
+
+## Block ports
+
+gain1, gain2 and rajvga_expmir keep their devices from here on, so their ports are listed with the reason for each.
+
+| cell | port | reason |
+|---|---|---|
+| rajvga_gain1 | vdd, vss | supply |
+| | inp, inn | the chain's input, 0.55 to 1.0 V of common mode |
+| | outp, outn | the interstage, which gain2 and servo1 sense; common mode near 0.3 V |
+| | vgexp | gate line of the output tail's copies of I_exp |
+| | iref1 | 0.4 uA reference from rajvga_bias, copied 1:6 into the input tail |
+| | dp, dn | the diode nodes, where servo1 corrects the cell's DC |
+| rajvga_gain2 | vdd, vss | supply |
+| | inp, inn | the interstage |
+| | outp, outn | into rajvga_load and the test mux |
+| | vgexp | gate line of the output sources and the tail master |
+| | iref2 | 0.5 uA reference from rajvga_bias for the input tails |
+| | dp, dn | the diode nodes, where servo2 corrects the cell's DC |
+| rajvga_expmir | vdd, vss | supply |
+| | sab, scd | the core's summing nodes, which the level-shifted masters hold |
+| | iexp | the I_exp master's cascode drain, joined to sab in rajvga.spice so that a bench can probe I_exp there |
+| | dexp | the I_exp master's drain under its cascode, which the test mux's pad loop holds the pad copy's drain to |
+| | vgab_drive, vgexp | follower output and master gate of the sab loop, joined in rajvga.spice so that a bench can open the loop there; vgexp feeds every copy of I_exp |
+| | vgcd_drive, vgcd_master | the same for the scd loop |
+| rajvga_servo1, rajvga_servo2 | senp, senn | the cell's outputs (servo1) or the output loads' middle taps (servo2) |
+| | isv | 0.5 uA reference from rajvga_bias |
+| | dp, dn | the cell's diode nodes |
 
 ## Ports
 
@@ -91,46 +126,52 @@ at ss_cold_rlow.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: chain_tran range (dB) | at least 20 | 24.03 | 22.92 | 25.56 | 27.78 | 20.63 | met |
-| conv_span, extracted core (dB) | at least 11 | 13.07 | 12.55 | 13.80 | 15.14 | 11.18 | met |
+| function_tt, function: chain_tran range (dB) | at least 20 | 23.8 | 22.6 | 25.4 | 27.6 | 20.3 | met |
+| conv_span, extracted core (dB) | at least 11 | 13.1 | 12.6 | 13.8 | 15.1 | 11.2 | met |
 | conv_err, extracted core (%) | at most 6 | 4.29 | 3.84 | 4.57 | 5.27 | 3.21 | met |
-| gain_range (dB) | at least 20 | 24.04 | 22.94 | 25.57 | 27.80 | 20.64 | met |
-| gain_lin (dB) | at most 1.2 | 0.76 | 0.68 | 0.82 | 0.96 | 0.56 | met |
-| power (uW), tt only | at most 90 | 57.9 | | | | | met |
-| noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 17.2 | 17.5 | 17.6 | 13.9 | 22.0 | met |
-| thd (dB) | at most -40 | -73.1 | -72.4 | -76.3 | -69.4 | -78.5 | met |
+| gain_range (dB) | at least 20 | 23.8 | 22.6 | 25.4 | 27.6 | 20.3 | met |
+| gain_lin (dB) | at most 1.2 | 0.85 | 0.77 | 0.91 | 1.07 | 0.64 | met |
+| power (uW), tt only | at most 90 | 61.1 |  |  |  |  | met |
+| noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 19.2 | 19.6 | 19.1 | 15.2 | 24.5 | met |
+| thd (dB) | at most -40 | -83.3 | -85.1 | -80.8 | -81.8 | -83.6 | met |
 | pad_err (%) | at most 3 | 0.047 | 0.024 | 0.071 | 0.025 | 0.068 | met |
 | mirror_pm (deg) | at least 60 | 66.0 | 67.9 | 63.9 | 63.4 | 68.4 | met |
 | pad_pm (deg) | at least 60 | 72.6 | 73.5 | 72.2 | 73.3 | 72.5 | met |
-| conv_err_mc, worst of 10 (%) | at most 6 | 5.03 | | | | | met |
-| gain_lin_mc, worst of 10 (dB) | at most 1.2 | 0.90 | | | | | met |
-| thd_mc, worst of 10 (dB) | at most -40 | -68.1 | | | | | met |
-| pad_err_mc, worst of 10 (%) | at most 3 | 0.57 | | | | | met |
-| gain_range_24, stretch (dB) | at least 24 | 24.04 | 22.94 | 25.57 | 27.80 | 20.64 | missed at ss_cold and ff_hot_rhigh |
-| thd_50, stretch (dB) | at most -50 | -73.1 | -72.4 | -76.3 | -69.4 | -78.5 | met |
-| model_err, model against transistors (dB) | at most 0.5 | 0.037 | 0.023 | 0.025 | 0.019 | 0.017 | met |
-| model_range, model (dB) | at least 20 | 24.04 | 22.90 | 25.58 | 27.83 | 20.64 | met |
+| conv_err_mc, worst of 10 (%) | at most 6 | 4.92 |  |  |  |  | met |
+| gain_lin_mc, worst of 10 (dB) | at most 1.2 | 0.98 |  |  |  |  | met |
+| thd_mc, worst of 10 (dB) | at most -40 | -71.0 |  |  |  |  | met |
+| pad_err_mc, worst of 10 (%) | at most 3 | 0.76 |  |  |  |  | met |
+| gain_range_24, stretch (dB) | at least 24 | 23.8 | 22.6 | 25.4 | 27.6 | 20.3 | missed at ss_cold and ff_hot_rhigh (and tt, 23.78) |
+| thd_50, stretch (dB) | at most -50 | -83.3 | -85.1 | -80.8 | -81.8 | -83.6 | met |
+| model_err, model against transistors (dB) | at most 0.5 | 0.037 | 0.014 | 0.035 | 0.033 | 0.022 | met |
+| model_range, model (dB) | at least 20 | 23.8 | 22.6 | 25.4 | 27.7 | 20.3 | met |
 | mirror_copy, project's own (%) | at most 2 | 0.41 | 0.33 | 0.69 | 0.40 | 0.52 | met |
 | two_ic_curve, project's own, extracted core (%) | at most 6 | 4.08 | 3.91 | 4.39 | 5.75 | 3.08 | met |
-| rail_monotonic, project's own (dB) | at most 0.05 | 2.1e-6 | 3.0e-7 | 4.2e-6 | 2.8e-7 | 2.6e-6 | met |
-| thd_bottom, project's own (dB) | at most -40 | -54.8 | -56.9 | -49.7 | -46.2 | -59.5 | met |
-| thd_middle, project's own (dB) | at most -40 | -72.9 | -72.7 | -72.2 | -67.7 | -79.1 | met |
-| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 | | | | -66.8 | | met |
-| powerup_normal, project's own (mV) | at most 1 | 0.0022 | 0.0005 | 0.056 | 0.0004 | 0.014 | met |
-| powerup_test, project's own (mV) | at most 1 | 0.0012 | 0.0002 | 0.055 | 0.00001 | 0.013 | met |
+| rail_monotonic, project's own (dB) | at most 0.05 | 1.9e-6 | 2.9e-7 | 4.0e-6 | 3.0e-7 | 2.7e-6 | met |
+| thd_bottom, project's own (dB) | at most -40 | -53.4 | -55.3 | -49.5 | -43.7 | -62.5 | met |
+| thd_middle, project's own (dB) | at most -40 | -78.1 | -78.1 | -75.3 | -70.3 | -76.2 | met |
+| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 |  |  |  | -69.3 |  | met |
+| powerup_normal, project's own (mV) | at most 1 | 0.069 | 0.071 | 0.074 | 0.041 | 0.10 | met |
+| powerup_test, project's own (mV) | at most 1 | 0.0012 | 1.6e-4 | 0.055 | 1.3e-5 | 0.013 | met |
 | testprog_slope, project's own (%) | at most 6.9 | 0.012 | 0.0066 | 0.016 | 0.0065 | 0.016 | met |
 | testprog_intercept, project's own (%) | at most 3.1 | 0.036 | 0.017 | 0.056 | 0.017 | 0.055 | met |
-| testprog_err, project's own (points) | at most 8.8 | 0.0008 | 0.0005 | 0.0013 | 0.0008 | 0.0009 | met |
-| power_rail, project's own (uW) | at most 90 | 57.9 | 50.5 | 65.9 | 52.7 | 63.4 | met |
-| gain_cm, project's own, 0.55 and 1.0 V against 0.75 V (dB) | at most 1.0 | 0.22 | 0.41 | 0.09 | 0.27 | 0.14 | met |
-| thd_cm, project's own, 0.55 and 1.0 V (dB) | at most -40 | -72.7 | -71.8 | -76.0 | -69.0 | -78.2 | met |
-| supply_rej_mc, project's own, worst of 10 (dB) | at most -60 | -70.2 | | | | | met |
-| gain_vdd_sens, project's own, top of the span (dB) | at most 0.05 | 0.047 | 0.031 | 0.037 | 0.027 | 0.045 | met |
-| gain_lin_rlow_mc, project's own, worst of 10 (dB) | at most 1.2 | | | | 1.16 | | met |
-| noise_margin, project's own (uVrms) | at most 25 | 17.2 | 17.5 | 17.6 | 13.9 | 22.0 | met |
-| dc_span_mc, project's own, worst of 10 (mV) | at most 5 | 0.37 | | | | | met |
-| lf_droop, project's own (dB) | at most 0.5 | 0.17 | 0.14 | 0.14 | 0.28 | 0.07 | met |
-| servo_startup_mc, project's own, worst of 10 (ms) | at most 200 | 61.6 | | | | | met |
+| testprog_err, project's own (points) | at most 8.8 | 8.1e-4 | 5.2e-4 | 0.0013 | 7.6e-4 | 8.8e-4 | met |
+| power_rail, project's own (uW) | at most 90 | 61.1 | 53.3 | 69.5 | 55.5 | 67.0 | met |
+| gain_cm, project's own, 0.55 and 1.0 V against 0.75 V (dB) | at most 1.0 | 0.16 | 0.33 | 0.088 | 0.20 | 0.12 | met |
+| thd_cm, project's own, 0.55 and 1.0 V (dB) | at most -40 | -83.0 | -84.6 | -80.6 | -81.4 | -83.4 | met |
+| supply_rej_mc, project's own, worst of 10 (dB) | at most -60 | -62.8 |  |  |  |  | met |
+| gain_vdd_sens, project's own, top of the span (dB) | at most 0.05 | 0.048 | 0.044 | 0.035 | 0.033 | 0.043 | met |
+| gain_lin_rlow_mc, project's own, worst of 10 (dB) | at most 1.2 |  |  |  | 1.22 |  | missed (sample 6), in `signoff/pending` |
+| noise_margin, project's own (uVrms) | at most 25 | 19.2 | 19.6 | 19.1 | 15.2 | 24.5 | met |
+| dc_span_mc, project's own, worst of 10 (mV) | at most 5 | 0.077 | | | | | met |
+| lf_droop, project's own (dB) | at most 0.5 | 0.13 | 0.11 | 0.16 | 0.15 | 0.12 | met |
+| servo_startup_mc, project's own, worst of 10 (ms) | at most 200 | 232 |  |  |  |  | missed (sample 5), in `signoff/pending` |
+| dc_step_mc, project's own, worst of 10 (mV) | at most 5 | 3.21 |  |  |  |  | met |
+| dc_step_aim, stretch, worst of 10 (mV) | at most 2 | 3.21 |  |  |  |  | missed |
+| dc_ramp_mc, project's own, worst of 10 (mV) | at most 2 | 1.79 |  |  |  |  | met |
+| servo_atten, project's own (dB) | at least 20 | 60.3 | 58.1 | 59.1 | 57.0 | 62.3 | met |
+| thd_100, project's own (dB) | at most -55 | -58.2 | -59.0 | -57.7 | -56.4 | -60.3 | met |
+| thd_100_aim, stretch (dB) | at most -60 | -58.2 | -59.0 | -57.7 | -56.4 | -60.3 | missed but at ff_hot_rhigh |
 
 mirror_copy is the I_exp master against S_AB - S_CD, worst of I_C = 1.0 uA over +-0.20 V and 0.6 uA over
 +-0.12 V. rail_monotonic is the largest fall of the gain as vc rises from 0 V to vdd at both values of I_C.
@@ -148,26 +189,33 @@ to 10 kHz, at the top of the span. gain_vdd_sens is the gain's peak-to-peak swin
 and at 10 kHz, at the top of the span with 200 mVpp out. dc_span_mc is the differential output DC over the span
 with a quiet input, largest minus smallest; lf_droop the gain at 100 Hz against 1 kHz at the bottom, middle and
 top of the span; servo_startup_mc the time from a 10 us supply ramp until the output DC is within 5 mV of its
-final value, at the bottom and top of the span.
+final value, at the bottom and top of the span. dc_step_mc and dc_ramp_mc are the largest move of the differential
+output DC, with a quiet input, after vc crosses the whole span and back in 1 us and in 20 ms. servo_atten is the
+chain's gain at 1 kHz over its gain at 0.01 Hz at the bottom of the span, where the servos' loops are weakest, and
+thd_100 the THD of a 100 Hz tone at 200 mVpp out at the top of the span, where they reach furthest into the band.
 
 The absolute gain moves with the resistor corner and, through the input pairs' gm, a little with temperature.
-From chain_tran in the same run, it is 6.4, 19.2 and 30.4 dB at the bottom, middle and top of the span at tt,
-7.3, 19.5 and 30.2 dB at ss_cold, 4.3, 17.8 and 29.8 dB at ff_hot, 3.8, 18.4 and 31.6 dB at ss_cold_rlow, and
-8.1, 19.1 and 28.7 dB at ff_hot_rhigh.
+From chain_tran in the same run, it is 5.7, 18.5 and 29.4 dB at the bottom, middle and top of the span at tt,
+6.6, 18.8 and 29.1 dB at ss_cold, 4.0, 17.6 and 29.4 dB at ff_hot, 3.2, 17.8 and 30.8 dB at ss_cold_rlow, and
+7.7, 18.6 and 28.0 dB at ff_hot_rhigh. Below 100 Hz the servos' loops peak the gain by 0.76 to 0.88 dB, near
+10 Hz at the top of the span, before it falls (lf_droop's lf_peak_db).
 
-Two planted faults run in the same `signoff run`, each a patch applied to a copy. cancel_swapped joins squarer C's
+Three planted faults run in the same `signoff run`, each a patch applied to a copy. cancel_swapped joins squarer C's
 output to sab, and conv_span catches it at 2.03 to 2.87 dB. rdeg_doubled draws the transconductor's degeneration
-resistors twice as long, and model_range catches it at 11.44 to 16.74 dB. Both ranges are over the five corners.
+resistors twice as long, and model_range catches it at 11.25 to 16.69 dB. servo_sense_swapped crosses the sense
+inputs of gain1's servo, whose loop then runs to its limit, and servo_atten catches it at 0.84 to 1.58 dB. Each
+range is over the five corners.
 
 `signoff run signoff/rajvga_core.toml` judges the drawn core alone: zero DRC errors, an LVS match, and the core's
 own row core_conv_err on the extracted netlist.
 
 ### Offset
 
-The DC servo holds the differential output at twice its sense pair's offset. Over the 10 samples of dc_span_mc
-at tt the output DC lies between -4.2 and +4.7 mV and moves by at most 0.37 mV over the span. Referred to the
-input by the chain's gain at tt (chain_tran), the untrimmed offset is at most 2.2 mV at the bottom of the span and
-0.14 mV at the top.
+The servos hold the differential output at servo2's offset, referred to the output through its tap, plus gain2's
+gain times servo1's offset at the interstage. Over the 10 samples of dc_span_mc at tt the output DC lies between
+-1.15 and +0.79 mV and moves by at most 0.077 mV over the span. Referred to the input by the chain's gain at tt
+(chain_tran), the untrimmed offset is at most 0.60 mV at the bottom of the span and 0.04 mV at the top. A
+full-span step of vc moves it by (k - 1) times that, 3.21 mV at most (dc_step_mc).
 
 ### Supply rejection
 
@@ -339,7 +387,7 @@ describes it. The datasheet is `doc/datasheet.md`.
 
 | folder | content |
 |---|---|
-| `cells/` | One leaf subcircuit a file: rajvga_bias, rajvga_vi, rajvga_core, rajvga_expmir, rajvga_gain1, rajvga_gain2, rajvga_load, rajvga_servo, rajvga_tmux |
+| `cells/` | One leaf subcircuit a file: rajvga_bias, rajvga_vi, rajvga_core, rajvga_expmir, rajvga_gain1, rajvga_gain2, rajvga_load, rajvga_servo1, rajvga_servo2, rajvga_tmux |
 | `rajvga.spice` | The top cell, which only wires the leaves |
 | `layout/` | The gdstk script that draws rajvga_core |
 | `benches/` | The ngspice decks, `measure.py`, which fits and judges what the decks write, and the crossing corners in `crossings/` |

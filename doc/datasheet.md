@@ -1,24 +1,24 @@
 # rajvga datasheet
 
 rajvga is a variable-gain amplifier for the automatic gain control (AGC) of a hearing instrument, on SKY130. Its
-gain in dB follows the control voltage vc in a straight line over a span of more than 20 dB, and it draws 57.9 uW
-at 1.8 V and at most 65.9 uW anywhere on its 1.62 to 1.98 V rail. The exponential comes from MOS square law in saturation, after "Current-mode pseudo-exponential circuit
+gain in dB follows the control voltage vc in a straight line over a span of more than 20 dB, and it draws 61.1 uW
+at 1.8 V and at most 69.5 uW anywhere on its 1.62 to 1.98 V rail. The exponential comes from MOS square law in saturation, after "Current-mode pseudo-exponential circuit
 with tunable input range" (C.-C. Chang and S.-I. Liu, Electronics Letters, 2000, eqns. 3 to 5). A
 source-degenerated transconductor turns vc - vcref into a current I_i. Four squarers form
 I_C^2/4G + (I_C + I_i)^2/4G less their DC term, which approximates (I_C^2/2G) exp(I_i/I_C), and a level-shifted
 mirror delivers it as I_exp. I_exp sets the tails of two cascaded Gilbert gain cells, whose current gains are
 each I_exp/I_ref, so the gain in dB is twice that of the converter. A transmission-gate test mux opens the output
-in test mode and routes a 1:1 copy of I_exp to a pad, which the production test program reads. A slow DC servo
-around the gain cells holds the output DC, so the output does not step when the gain moves.
+in test mode and routes a 1:1 copy of I_exp to a pad, which the production test program reads. Each gain cell
+has a slow DC servo of its own that holds its output DC, so the output barely steps when the gain moves.
 
 ```
  vc, vcref --> [vi] --I_i--+                              +--> gain1 tail (PMOS copy)
                            v                              |
  ic ------> [bias] --I_C, 0.8 I_C--> [core] --sab, scd--> [expmir] --vgexp--+--> gain2 tail (NMOS mirror)
  ibias ---> [bias] --bias currents to every block                          +--> [tmux] cascoded copy --> tpad
- inp, inn --> [gain1] --R_int--> [gain2] --> [load] --> [tmux] --> outp, outn             tm --> [tmux]
-                 ^                             | senp, senn
-                 +---- diode nodes <-- [servo] <+
+ inp, inn --> [gain1] --mid--> [gain2] --> [load] --> [tmux] --> outp, outn             tm --> [tmux]
+                ^ diode nodes |   ^ diode nodes   | senp, senn
+                +-- [servo1] <+   +--- [servo2] <-+
 ```
 
 Every figure below names the run that made it. Unless the text says otherwise, rajvga_core is simulated from its
@@ -39,7 +39,7 @@ estimated wire loads. The corners are these.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 | inp, inn | input | Differential audio input to gate pairs. Common mode 0.55 to 1.0 V. The benches drive it from 1 kOhm a side |
-| outp, outn | output | Differential output from 640 kOhm loads through the test mux. Drive a capacitive load only, 1 pF a side in the benches. Common mode over the span: 0.90 to 0.94 V (tt), 0.82 to 0.87 V (ss_cold), 0.98 to 1.01 V (ff_hot), 0.82 to 0.89 V (ss_cold_rlow), 0.97 to 0.98 V (ff_hot_rhigh). The differential output DC is the DC servo's offset, -4.2 to +4.7 mV over 10 mismatch samples at tt |
+| outp, outn | output | Differential output from 640 kOhm loads through the test mux. Drive a capacitive load only, 1 pF a side in the benches. Common mode over the span: 0.90 to 0.94 V (tt), 0.82 to 0.87 V (ss_cold), 0.98 to 1.01 V (ff_hot), 0.82 to 0.89 V (ss_cold_rlow), 0.97 to 0.98 V (ff_hot_rhigh). The differential output DC is the servos' offset, -1.15 to +0.79 mV over 10 mismatch samples at tt |
 | vc | input | Control voltage, anywhere from 0 V to vdd. The span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA. The benches drive it from 10 kOhm |
 | vcref | input | Control reference, 0.25 V, from 10 kOhm in the benches |
 | ibias | current input | 1.0 uA into the pin from the chip's reference. It sets G and every bias current |
@@ -61,22 +61,22 @@ its worst figure over the five corners and where it falls. The mismatch rows are
 |---|---|---|---|---|---|
 | conv_err | converter against its fitted exponential, I_C = 1.0 uA | at most 6% | 5.27% | ss_cold_rlow | extracted core |
 | conv_span | converter output over the span | at least 11 dB | 11.18 dB | ff_hot_rhigh | extracted core |
-| gain_range | gain at 1 kHz over the span | at least 20 dB | 20.64 dB | ff_hot_rhigh | transistors |
+| gain_range | gain at 1 kHz over the span | at least 20 dB | 20.29 dB | ff_hot_rhigh | transistors |
 | gain_lin | gain in dB against its best-fit line in vc | at most 1.2 dB | 0.96 dB | ss_cold_rlow | transistors |
-| power | tt, 1.8 V, top of the span, tm low | at most 90 uW | 57.9 uW | tt | transistors |
-| noise | input-referred, 100 Hz to 10 kHz, top of the span, .noise | at most 30 uVrms | 22.0 uVrms | ff_hot_rhigh | transistors |
+| power | tt, 1.8 V, top of the span, tm low | at most 90 uW | 61.1 uW | tt | transistors |
+| noise | input-referred, 100 Hz to 10 kHz, top of the span, .noise | at most 30 uVrms | 24.5 uVrms | ff_hot_rhigh | transistors |
 | thd | top of the span, 200 mVpp differential out, 1 kHz | at most -40 dB | -69.4 dB | ss_cold_rlow | transistors |
 | pad_err | pad current against I_exp over the span, tpad 0, 0.5 and 1.0 V | at most 3% | 0.071% | ff_hot | transistors |
 | function | whole circuit in transient, output level change over the span | at least 20 dB | 20.63 dB | ff_hot_rhigh | transistors |
 | mirror_pm | phase margin of the converter's level-shift loops | at least 60 deg | 63.4 deg | ss_cold_rlow | transistors |
 | pad_pm | phase margin of the pad-cascode loop, test mode | at least 60 deg | 72.2 deg | ff_hot | transistors |
 | model_err | model against the transistor chain over the span | at most 0.5 dB | 0.037 dB | tt | model |
-| model_range | gain range of the model over the span | at least 20 dB | 20.64 dB | ff_hot_rhigh | model |
+| model_range | gain range of the model over the span | at least 20 dB | 20.30 dB | ff_hot_rhigh | model |
 | conv_err_mc | conv_err, worst of 10 samples | at most 6% | 5.03% | tt | extracted core |
 | gain_lin_mc | gain_lin, worst of 10 samples | at most 1.2 dB | 0.90 dB | tt | transistors |
 | thd_mc | thd, worst of 10 samples | at most -40 dB | -68.1 dB | tt | transistors |
 | pad_err_mc | pad_err, worst of 10 samples | at most 3% | 0.57% | tt | transistors |
-| gain_range_24 | stretch | at least 24 dB | 20.64 dB | ff_hot_rhigh | transistors, missed at ss_cold and ff_hot_rhigh |
+| gain_range_24 | stretch | at least 24 dB | 20.29 dB | ff_hot_rhigh | transistors, missed at tt, ss_cold and ff_hot_rhigh |
 | thd_50 | stretch | at most -50 dB | -69.4 dB | ss_cold_rlow | transistors |
 
 "Transistors" means the extracted core with the other blocks from their schematics. The model rows come from the
@@ -97,16 +97,20 @@ The project holds its own rows beside them, from the same run.
 | testprog_slope | test program's slope on the pad against the fit on I_exp | at most 6.9% | 0.016% | ff_hot_rhigh |
 | testprog_intercept | the same for the intercept | at most 3.1% | 0.056% | ff_hot |
 | testprog_err | the same for the conformity | at most 8.8 points | 0.0013 points | ff_hot |
-| power_rail | power at the top of the span, tm low | at most 90 uW | 65.9 uW | ff_hot |
+| power_rail | power at the top of the span, tm low | at most 90 uW | 69.5 uW | ff_hot |
 | gain_cm | gain at 0.55 and 1.0 V of input common mode against 0.75 V, bottom, middle and top of the span | at most 1.0 dB | 0.41 dB | ss_cold |
 | thd_cm | thd at 0.55 and 1.0 V of input common mode | at most -40 dB | -69.0 dB | ss_cold_rlow |
 | supply_rej_mc | differential output from 1 V on vdd over the gain, 100 Hz to 10 kHz, top of the span, worst of 10 samples | at most -60 dB | -70.2 dB | tt |
 | gain_vdd_sens | gain swing for 10 mV of vdd ripple at 100 Hz and 10 kHz, top of the span | at most 0.05 dB | 0.047 dB | tt |
 | gain_lin_rlow_mc | gain_lin, worst of 10 samples at ss_cold_rlow | at most 1.2 dB | 1.16 dB | ss_cold_rlow |
-| noise_margin | noise, at every corner | at most 25 uVrms | 22.0 uVrms | ff_hot_rhigh |
-| dc_span_mc | differential output DC over the span, quiet input, worst of 10 samples | at most 5 mV | 0.37 mV | tt |
-| lf_droop | gain at 100 Hz against 1 kHz, bottom, middle and top of the span | at most 0.5 dB | 0.28 dB | ss_cold_rlow |
-| servo_startup_mc | time from a 10 us supply ramp until the output DC is within 5 mV of final, worst of 10 samples | at most 200 ms | 61.6 ms | tt |
+| noise_margin | noise, at every corner | at most 25 uVrms | 24.5 uVrms | ff_hot_rhigh |
+| dc_span_mc | differential output DC over the span, quiet input, worst of 10 samples | at most 5 mV | 0.077 mV | tt |
+| lf_droop | gain at 100 Hz against 1 kHz, bottom, middle and top of the span | at most 0.5 dB | 0.16 dB | ff_hot |
+| servo_startup_mc | time from a 10 us supply ramp until the output DC is within 5 mV of final, worst of 10 samples | at most 200 ms | 232 ms, missed | tt |
+| dc_step_mc | output DC step after a full-span vc step in 1 us, up and down, quiet input, worst of 10 samples | at most 5 mV | 3.21 mV | tt |
+| dc_ramp_mc | the same over a 20 ms ramp | at most 2 mV | 1.79 mV | tt |
+| servo_atten | gain at 1 kHz over the gain at 0.01 Hz, bottom of the span | at least 20 dB | 57.0 dB | ss_cold_rlow |
+| thd_100 | THD at 100 Hz, 200 mVpp out, top of the span | at most -55 dB | -56.4 dB | ss_cold_rlow |
 
 ## Gain
 
@@ -214,7 +218,7 @@ benches/crossings/crossings.toml power --corner C --samples 0`). The powerup run
 
 At tt, the top of the span draws 4.6 uA in rajvga_bias, 4.5 in rajvga_vi, 9.2 in rajvga_expmir (2G twice, I_exp
 and the two 1 uA followers), 5.2 in rajvga_gain1 (its 2.4 uA input tail and 4 I_exp), 5.1 in rajvga_gain2, 0.9
-in rajvga_load's common-mode divider, 0.7 in rajvga_servo and 2.0 in the two pins. The README gives every branch.
+in rajvga_load's common-mode divider, the two DC servos and 2.0 in the two pins. The README gives every branch.
 
 ## Input common mode
 
@@ -225,23 +229,25 @@ crossings the gain stays within 0.25 dB (`signoff sim benches/crossings/crossing
 --samples 0`). gain1's input pair and diodes are lvt devices, so the pair keeps about 0.3 V of VDS at 1.0 V of
 input common mode at ss_cold and 1.62 V.
 
-## Offset and the DC servo
+## Offset and the DC servos
 
-A DC servo integrates the difference of the output loads' centre taps and corrects gain1 at its diode nodes. It
-makes the chain a high-pass whose corner follows the gain: 1.0 to 1.4 Hz at the bottom of the span and 13 to
-26 Hz at the top over the five corners. From `signoff run signoff/rajvga.toml`:
+Each gain cell has its own DC servo, which integrates the difference of the cell's outputs (for gain2, the output
+loads' middle taps) and corrects that cell at its diode nodes. A correction there moves the output in proportion
+to the cell's gain, as the cell's own offsets do, so a gain move leaves only the servos' own offsets to step. The
+chain is a high-pass whose corner follows the gain: 1.3 to 1.6 Hz at the bottom of the span and 3.9 to 5.7 Hz at
+the top over the five corners, with up to 0.88 dB of peaking near 10 Hz. From `signoff run signoff/rajvga.toml`,
+10 mismatch samples at tt:
 
-- The differential output DC moves by at most 0.37 mV over the span with a quiet input, worst of 10 mismatch
-  samples at tt (dc_span_mc), so the gain can move without a step at the output.
-- The output DC is the servo's own offset, -4.2 to +4.7 mV over the same samples. Referred to the input by the
-  gain at tt, the untrimmed offset is at most 2.2 mV at the bottom of the span and 0.14 mV at the top.
-- The gain at 100 Hz stays within 0.28 dB of the gain at 1 kHz at the bottom, middle and top of the span
-  (lf_droop), so the noise band from 100 Hz is kept.
-- After a 10 us supply ramp the output DC is within 5 mV of its final value within 61.6 ms, worst of 10 samples
-  at tt (servo_startup_mc).
-
-At fs, 1.62 V, 70 C with low resistors (a crossing, outside CI) the servo has almost no loop gain, and the output
-DC there is not held; `signoff/pending` lists it.
+- A full-span step of vc in 1 us moves the differential output DC by at most 3.21 mV (dc_step_mc), and a 20 ms
+  ramp by at most 1.79 mV (dc_ramp_mc). The settled output DC moves by at most 0.077 mV over the span
+  (dc_span_mc).
+- The output DC is -1.15 to +0.79 mV over the samples. Referred to the input by the gain at tt, the untrimmed
+  offset is at most 0.60 mV at the bottom of the span and 0.04 mV at the top.
+- The gain at 100 Hz stays within 0.16 dB of the gain at 1 kHz at the bottom, middle and top of the span
+  (lf_droop), and a 100 Hz tone at 200 mVpp keeps its THD at -56.4 dB or lower at the top (thd_100; -54.5 dB at
+  tt for 400 mVpp).
+- After a 10 us supply ramp the output DC is within 5 mV of its final value within 124 to 232 ms over the samples
+  (servo_startup_mc), which misses its 200 ms; `signoff/pending` lists it.
 
 ## Supply rejection
 
@@ -268,7 +274,7 @@ servo takes a DC input out of the output.
 | ss_cold | 18.6 | 37.7 |
 
 The step down, toward low gain, takes about twice as long as the step up, and neither moves by more than 1.1 us
-between the two corners. The DC servo is far slower (its corner is 1 to 26 Hz), so it plays no part in these
+between the two corners. The DC servos are far slower (their corners are 1.3 to 5.7 Hz), so they play no part in these
 times.
 
 ## Converter and its two values of I_C
@@ -321,7 +327,7 @@ clean level. It holds only the input pairs' law, so at tt it gives 0.37, 1.11 an
 and top, against 0.44, 1.08 and 1.38 Vpp from transistors, and misses whatever else limits the swing at the top
 (`make model-clean`; its DC transfer of gain1 is taken with the servo's sense inputs tied together, so that the
 servo does not take the DC away). Its noise at the top of the span is 17.16 uVrms against 17.17 uVrms from the
-chain's .noise at tt (`make model-noise`). The model leaves out the DC servo, whose high-pass lies below 26 Hz,
+chain's .noise at tt (`make model-noise`). The model leaves out the DC servos, whose high-pass lies below 6 Hz,
 outside the band it is used in.
 
 ## Layout
@@ -335,17 +341,21 @@ from `doc/plots/core_layout.py`.
 ## What is not covered
 
 - Only rajvga_core is drawn. The other blocks are schematics with estimated wire loads, so the area of the whole
-  IP is not known (the devices alone hold 41,373 um2 of gate, 2,798 um2 of resistor and 80,000 um2 of MIM), and
+  IP is not known (the devices alone hold 58,271 um2 of gate, 4,282 um2 of resistor and 108,000 um2 of MIM), and
   no figure comes from a fully extracted layout. The core's extraction holds capacitance only.
-- At the fs crossing (fs, 1.62 V, 70 C, low resistors, outside CI) the DC servo has almost no loop gain.
+- The servos' start-up after a supply ramp takes up to 232 ms under mismatch, against the 200 ms that
+  servo_startup_mc asks, and gain_lin under mismatch at ss_cold_rlow reaches 1.22 dB (gain_lin_rlow_mc, 1.2 dB).
+- servo2 keeps only 28 to 31 mV above VDSAT at two crossings (fs_hot_rlow and sf_cold).
 - 10 mV of supply ripple moves the gain by more than 0.05 dB below the top of the span (0.114 dB at the bottom at
-  tt) and at the top at two crossings.
+  tt on the previous design) and at the top at two crossings.
 - The converter's aim of 5% and 11.5 dB at every corner is missed by a little (5.27% and 11.18 dB), inside the
   specification's limits.
 - The output common mode reaches 1.01 V at ff_hot, 10 mV above the input range that the rows run.
 - Bandwidth, input impedance, CMRR, slew rate and ESD were not simulated. The output was only run into 1 pF a
-  side. Recovery from overload and the saturation survey of the review were not rerun on this design.
+  side. Recovery from overload and the saturation survey of the
+  review were not rerun on this design.
 - The model does not cover the gain beyond the control limits, distortion above the clean level, or the DC
-  servo's high-pass below 26 Hz.
+  servos' high-pass below 6 Hz. Its records in `doc/records` and the noise densities above come from the design
+  before the servos were split, and were not rerun.
 
-`signoff/pending` lists the second to the fourth of these with their reasons.
+`signoff/pending` lists the second to the fifth of these with their reasons.

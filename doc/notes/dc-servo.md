@@ -1,79 +1,128 @@
-# DC servo
+# DC servos
 
 The chain is DC-coupled from inp, inn to outp, outn. Its input offset, a few mV, is multiplied by a gain that
-moves from about 2 to 33 over the span, so without a servo the differential output DC moved by up to 59.4 mV over
-the span in 10 mismatch samples at tt, and every attack and release of the AGC was a step at the output (R28 in
-the design review).
+moves from about 2 to 30 over the span, so without a servo the differential output DC moved by up to 59.4 mV over
+the span in 10 mismatch samples at tt (R28 in the design review). The first servo sensed the output and corrected
+gain1 alone. It held the settled output DC, but a gain step then moved the output DC by up to 95.3 mV under
+mismatch (R30), because it cancelled gain2's offsets at gain1's diode nodes, as an offset divided by gain1's gain,
+which moves 4.5 times over the span.
 
 ## How it works
 
-rajvga_load taps each 640 kOhm output load at its middle (senp, senn), halfway between the output and the load's
-common-mode divider. rajvga_servo integrates the tap difference and corrects gain1 at its diode nodes:
+Every offset of a Gilbert cell, at its input pair, diodes, output pair, sinks or sources, moves the cell's output
+by a current in proportion to I_exp, and so does a current added at the cell's diode nodes. So each cell has its
+own servo, which senses the cell's output and corrects at its own diode nodes:
 
-- a sense pair (nfet_01v8 W=4 L=20) with a tail of about 0.065 nA, whose gm sets the loop's corner;
-- a floating 16 pF MIM capacitor between the pair's drains cp and cn, which has no common-mode charge to slew at
-  power-up and four times the differential capacitance of two grounded ones of its area;
-- integrator loads (pfet_01v8_lvt, two W=1 L=20 in series a side) whose gates sit on the corrector's tail, so the
-  tail node, which follows the common mode of cp and cn, closes a common-mode loop with no further amplifier;
-- a corrector pair (pfet_01v8_lvt W=100 L=1, 0.5 MOhm of res_high_po degeneration, 0.2 uA tail) that adds up to
-  0.1 uA into either diode node of gain1.
+| servo | senses | corrects | sense pair | corrector |
+|---|---|---|---|---|
+| rajvga_servo1 | gain1's outputs (interstage, common mode 0.3 V) | gain1's PMOS diode nodes | pfet_01v8, a string of five W=20 L=20 a side, bodies on vdd | nfet_01v8, sinks +-0.1 uA |
+| rajvga_servo2 | the output loads' middle taps (common mode near vdd/2) | gain2's NMOS diode nodes | nfet_01v8, a string of ten W=5 L=20 a side | pfet_01v8, sources +-25 nA |
 
-The loop is a high-pass around the chain. Its corner follows the chain's gain: 1.0 to 1.4 Hz at the bottom of the
-span and 13 to 26 Hz at the top over the five corners (lf_droop, `signoff run signoff/rajvga.toml`). The
-specification's noise band starts at 100 Hz, and the row lf_droop holds the gain at 100 Hz within 0.5 dB of the
-gain at 1 kHz; it is 0.28 dB or less.
+After a gain move what is left is each servo's own offset: the output DC steps by (k - 1)(V2 + A2 V1), where k is
+the gain's ratio over the move, V1 and V2 the servos' offsets referred to the interstage and the output, and A2
+gain2's gain at the top (about 4.6). V1 therefore sets the sense pair of servo1 at 2,000 um2 a side.
+
+Each servo is the same circuit:
+
+- a sense pair with a tail of about 65 pA, whose gm sets the loop's corner, and a mirror load;
+- a 24 pF MIM integrator from the mirror's output int to the corrector's reference vr;
+- a corrector pair with split tails and 1.1 MOhm between its sources; each side is three fingers, one into the
+  diode node and two dumped into the rail, so the loop's gain is a third of the pair's while the range stays;
+- a replica of one corrector finger over a resistor (0.2 V, or 0.17 V in servo2) that makes vr, and so gives the
+  corrector's tails their VDS at every corner;
+- the mirror at the replica's current density, so the mirror's diode md, the integrator's output and vr all sit
+  at one level. The pair's drains then see equal voltages at every corner and the servo has no systematic offset;
+- 8 pF (servo2) or 16 pF (servo1) from md to vr, which starts md at its level at power-up.
+
+No weak-inversion VSG stacks on another: the integrator sits one replica VGS from the rail, and the tails' VDS is
+a resistor's drop. servo2 is the complement of servo1 because gain2's diode nodes sit near 0.45 V: an NMOS
+corrector there ran out of VDS when its gate rose, which gave the loop a second stable state with the output at
+0.59 V at the top of the span.
+
+The loops are high-passes around their cells, whose corners follow the cells' gains.
 
 ## Results
 
 From `signoff run signoff/rajvga.toml` (extracted core, the other blocks from their schematics), 10 fixed-seed
-mismatch samples at tt:
+mismatch samples at tt where a row has samples, the five corners otherwise:
 
-- dc_span_mc: the differential output DC over the span moves by at most 0.37 mV (sample 10), against 59.4 mV
-  without the servo.
-- The output DC itself is the servo's own offset, twice the sense pair's, -4.2 to +4.7 mV over the samples.
-  Referred to the input by the chain's gain at tt, that is at most 2.2 mV at the bottom of the span and 0.14 mV
-  at the top.
-- servo_startup_mc: after a 10 us supply ramp the output DC is within 5 mV of its final value within 61.6 ms in
-  the worst sample (sample 3, bottom of the span), against the row's 200 ms, which is about 1.5 time constants of
-  the loop's slowest corner (near 1.2 Hz at the bottom of the span).
+| row | figure | limit |
+|---|---|---|
+| dc_step_mc, output DC step after a full-span vc step in 1 us, up and down | 1.13 to 3.21 mV (sample 4) | 5 mV, aim 2 mV |
+| dc_ramp_mc, the same over a 20 ms ramp | 0.17 to 1.79 mV (sample 4) | 2 mV |
+| dc_span_mc, settled output DC over the span | 0.077 mV or less | 5 mV |
+| servo_atten, gain at 1 kHz over the gain at 0.01 Hz, bottom of the span | 57.0 dB (ss_cold_rlow) to 62.3 dB | at least 20 dB |
+| thd_100, 200 mVpp out at 100 Hz, top of the span | -56.4 dB (ss_cold_rlow) to -60.3 dB; -58.2 dB at tt | -55 dB, aim -60 dB |
+| lf_droop, gain at 100 Hz against 1 kHz | 0.16 dB or less | 0.5 dB |
+| servo_startup_mc, output DC within 5 mV after a 10 us supply ramp | 124 to 232 ms, missed | 200 ms |
+
+At 400 mVpp the THD at 100 Hz is -54.5 dB at tt and -52.9 dB at ss_cold_rlow, almost all second harmonic
+(`signoff sim signoff/rajvga.toml thd_low_tone --corner tt,ss_cold_rlow --samples 0`). At 1 kHz it is -80.8 dB or
+lower at the five corners (thd). The loops' corners from lf_droop at tt are 1.4 Hz at the bottom of the span,
+2.7 Hz in the middle and 4.7 Hz at the top, and 1.1 to 2.0 Hz and 3.3 to 6.2 Hz over the five crossings, whose
+servo_atten is 55.0 dB or more (`signoff sim benches/crossings/crossings.toml servo_atten lf_droop --corner
+ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 0`). The planted fault servo_sense_swapped crosses
+servo1's sense inputs; its loop then runs to its limit and servo_atten falls to nothing at every corner.
+
+The servos' headroom (`servo_headroom`, a design bench) judges each series stack at its drain-end segment, since a
+stack's inner segments sit in triode by design. servo1 keeps at least 121 mV above VDSAT at the ten corners. servo2
+keeps 72 mV or more at the five CI corners and three crossings, but 31 mV at sf_cold (its sense pair, top of the
+span) and 28 mV at fs_hot_rlow (its corrector tails), which `signoff/pending` lists: at 1.62 V the replica's drop
+of 0.17 V is shared between the tails and the sense pair.
 
 ## Design failures
 
-- With gain1's R_int raised from 505 to 900 kOhm (see the note on the Gilbert cells), the chain's gain rose by
-  about 5 dB, the loop's corner at the top of the span reached 37 Hz, and lf_droop reached 0.56 dB at
-  ss_cold_rlow. The sense tail went from 0.1 to about 0.065 nA (six W=0.5 L=20 units in series), which brought
-  lf_droop to 0.28 dB.
+The first cut used the old sensing scheme in both servos, an OTA whose pair drains sat 0.35 V apart. Its
+systematic offset, 3.2 mV at the interstage, gave a 29 mV step at nominal. The mirror now runs at the replica's
+current density, which puts md, int and vr within a few mV of each other at every corner.
 
-## The servo at the fs crossing
+Under mismatch the interstage DC after a step was not the interstage DC before it times the step, because gain1's
+degenerated sinks did not scale with I_exp (see the note on the Gilbert cells). Stacked sinks fixed that.
 
-At fs, 1.62 V and 70 C with res and cap low (a crossing, outside CI), the servo has almost no loop gain: the
-gain at 0.011 Hz is only 0.3, 1.5 and 5.1 dB below the gain at 1 kHz at the bottom, middle and top of the span,
-against 19.6 to 26.9, 30.8 to 39.2 and 38.0 to 50.0 dB at the other nine corners (lf_droop with the DC gain printed, a design
-copy of the bench, `signoff sim benches/crossings/crossings.toml lf_droop --corner C --samples 0`). A design deck
-that prints the servo's operating point at the bottom of the span found the cause. The integrator loads need
-only 31 mV of VSG at 32 pA there, so the tail node sits 31 mV below vdd, the tail source is out of saturation,
-and the corrector, an lvt device at 70 C, carries its current with its gate 28 mV above its source. cp and cn then
-sit 25 mV below vdd and the loads run in triode, which takes the integrator's DC gain away. At sf_cold the same
-stack is at the other end: the loads need 0.48 V and the corrector 0.56 V, which leaves the sense pair 0.12 V
-of VDS at 1.62 V. The stack of two subthreshold lvt PMOS VSGs spreads by about 1.0 V over the corners.
+An NMOS corrector on gain2's diode nodes (0.45 V) gave servo2 a second stable state at the top of the span, with
+the output at 0.59 V, when a tone pushed its integrator up. servo2 became the complement of servo1.
 
-These were tried on a copy of the cell, each by the lf_droop design copy at all ten corners. The figure is the DC
-attenuation at the bottom of the span.
+A single-ended integrator turns its own swing into an input offset through its finite DC gain, about 110 with L=20
+sense devices: a 50 mV swing over the correction range showed as 0.45 mV at the interstage, multiplied by A2 at the
+step. The sense devices are long strings.
 
-| attempt | fs_hot_rlow (dB) | sf_cold (dB) | others, least (dB) | kept |
+The 100 Hz tone came out with -50.9 dB of second harmonic at tt. The sense pair's currents swing by up to 60% at
+the tap's 50 mV, and the pA mirror, whose pole lies below the tone, acts as a log-domain filter on that swing and
+puts twice the tone into the integrator; servo1's sense wells on the common source added to it. Wells on vdd and a
+slower loop fixed it, and a quarter tap for servo2 would fix it further at the cost of the step.
+
+The step, ramp and THD attempts, each with `signoff sim` of dc_step (10 samples at tt), lf_droop and a 100 Hz run
+at tt on a copy of the cells:
+
+| attempt | step (mV) | ramp (mV) | other | kept |
 |---|---|---|---|---|
-| as built | 0.3 | 19.6 | 20.2 (ff_hot) | yes |
-| loads four W=0.42 L=20 in series a side | 10.1 | 1.2 | 21.5 (ss_cold_rlow) | no: sf_cold falls, lf_droop 1.05 dB there |
-| loads two W=0.42 L=20 in series a side | 2.3 | 6.1 | 22.1 (ff_hot) | no |
-| loads two W=0.42 L=20 in series, sense pair W=0.42 L=20 | 2.0 | 15.6 | 26.7 (ff_hot) | no |
-| loads three W=0.42 L=20 in series, sense pair W=0.42 L=20 | 5.9 | 9.9 | 27.8 (ff_hot) | no |
-| loads four W=0.42 L=20 in series, sense pair W=0.42 L=20 | 10.1 | 5.9 | 28.4 (ff_hot) | no: sf_cold falls |
-| corrector degeneration 2 MOhm | 0.2 | 0.0 | 9.6 (ss_cold) | no |
-| corrector degeneration 2 MOhm, sense pair W=0.42 L=20 | 0.2 | 0.1 | 17.7 (ss_cold) | no |
+| per-cell servos, gain1's sinks degenerated | 2.0 to 31.3 | not run | | no |
+| sinks stacked, one servo cell for both, 8 pF | 1.0 to 6.3 | 0.07 to 0.97 | lf_droop 1.17 dB; servo2 latched at the top with a tone | no |
+| servo2 complementary, correctors split three ways, 16 pF | 1.0 to 10.3 | 0.36 to 4.46 | | no |
+| servo2 mirror four times, servo1 pair twice | 0.9 to 20.0 | 0.60 to 8.96 | integrator swing seen as offset | no |
+| long sense strings, two a side in servo1 | 1.2 to 6.8 | 0.53 to 3.33 | 0.62 to 0.75 dB down at 10 kHz | no |
+| one string a side in servo1 | 0.55 to 4.8 | 0.08 to 2.54 | HD2 at 100 Hz -50.9 dB at tt | no |
+| wells on vdd, 32 pF | 0.65 to 4.3 | 0.33 to 1.20 | HD2 -59.5 dB at tt; start-up over 400 ms | no |
+| servo2 tapped at a quarter, 12 pF | 1.0 to 6.0 | 0.23 to 3.50 | THD at 100 Hz -61.2 dB at tt; start-up 170 to 317 ms | no |
+| 24 pF, start-up capacitors (the cells as built) | 1.13 to 3.21 | 0.17 to 1.79 | THD at 100 Hz -56.4 dB worst; start-up 124 to 232 ms | yes |
 
-With 10 mismatch samples at fs_hot_rlow (`signoff sim benches/crossings/crossings.toml dc_span --corner
-fs_hot_rlow --samples 10`), the output DC moves by up to 44.5 mV over the span (sample 6), against 0.37 mV at tt.
+The start-up misses its row. The sense stages run at 65 pA with about 10 pF on their mirror nodes, so after power-up
+md needs tens of ms to reach its level, and the integrator runs off meanwhile; each replica's vr also settles only
+when its sink's bias arrives, 0.1 ms after the supply, and int follows vr only as far as the corrector's gate
+capacitance lets it. Then the loops correct at their bottom-of-span speed. Each attempt is from `signoff sim
+signoff/rajvga.toml servo_startup --corner tt --samples 10`:
 
-Each change moves the fs and sf ends of the stack together, and the stack has no room for both at 1.62 V. The way
-out is a servo whose integrator does not stack the loads' VSG on the corrector's, for instance loads biased from a
-replica of themselves with the common mode sensed apart from the corrector. The case stands in `signoff/pending`.
+| attempt | start-up, 10 samples (ms) | kept |
+|---|---|---|
+| 32 pF | 220 to 400 (the bottom of the span not settled in 400 ms) | no |
+| 32 pF in servo1, 16 pF in servo2 | 175 to 400 | no |
+| 16 pF in servo1, 32 pF in servo2 | 270 to 400 | no |
+| 32 pF, capacitors from md to vr, servo2's mirror at 700 um2 | 124 to 260 | no |
+| 24 pF | 124 to 232 | yes |
+| servo2 tapped at a quarter, 12 pF | 170 to 317 | no |
+| corrector and replica wells on their sources | 176 to 229 | no: vr moves 58 mV from md, a systematic offset |
+
+A faster loop at the bottom of the span brings back the second harmonic at 100 Hz at the top, because both loops'
+gains follow their cells' gains over a ratio near 4. What would serve is a sense stage whose nodes reach their level
+quickly at power-up, such as a start-up bias for the mirror nodes, or a loop gain that does not follow the cell's
+gain; `signoff/pending` lists the row.

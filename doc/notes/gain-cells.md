@@ -8,8 +8,8 @@ stays put over the span.
 
 | cell | input pair | linear input a = I_ref R_S | output pair and tail | load | DC path |
 |---|---|---|---|---|---|
-| rajvga_gain1 | nfet_01v8_lvt, 2.4 uA tail from a 0.4 uA reference, R_S = 83 kOhm a side to one tail | 0.2 V | pfet_01v8_lvt W/L 3200 a side with pfet_01v8 cascodes, 4 I_exp | R_int = 900 kOhm a side | degenerated lvt sinks mastered from the loads' centre tap |
-| rajvga_gain2 | pfet_01v8, two 0.625 uA tails from a 0.5 uA reference, R_S = 480 kOhm between the sources | 0.3 V (I_ref R_S/2) | nfet_01v8_lvt with cascodes, 4 I_exp | R_out = 640 kOhm a side (rajvga_load), tapped at the middle for the DC servo | pfet_01v8 copies of 2 I_exp a side from vgexp |
+| rajvga_gain1 | nfet_01v8_lvt, 2.4 uA tail from a 0.4 uA reference, R_S = 83 kOhm a side to one tail | 0.2 V | pfet_01v8_lvt W/L 4160 a side with pfet_01v8 cascodes, 4 I_exp | R_int = 900 kOhm a side | stacks of three lvt sinks mastered from the loads' centre tap |
+| rajvga_gain2 | pfet_01v8, two 0.625 uA tails from a 0.5 uA reference, R_S = 480 kOhm between the sources | 0.3 V (I_ref R_S/2) | nfet_01v8_lvt with cascodes, 4 I_exp | R_out = 640 kOhm a side (rajvga_load), tapped at the middle for its DC servo | pfet_01v8 copies of 2 I_exp a side from vgexp |
 
 ## Gain law for the model
 
@@ -92,3 +92,59 @@ same 200 mVpp out, and the wider diodes bring their slope within about 12% of th
 gain at the bottom of the span is now 3 to 8 dB rather than about 0 dB. The larger gain raised the DC servo's loop
 corner, and lf_droop reached 0.56 dB at ss_cold_rlow, so the servo's sense tail went from 0.1 to about 0.065 nA.
 The gain range at ff_hot_rhigh fell from 20.87 to 20.64 dB, still above its 20 dB.
+
+## Offsets that scale with the gain
+
+Each cell now has its own DC servo, which corrects at the cell's diode nodes (see the note on the DC servos).
+Such a correction moves the output by a current in proportion to I_exp, so it holds across a gain move only if
+every offset of the cell does the same. A design deck that puts 1 mV in series with one device's gate and reads
+gain1's output DC at both ends of the span (nominal tt) found every offset growing 3.89 times from the bottom to
+the top but that of the sinks, which grew 2.08 times. Their 30 kOhm of degeneration made a sink's mismatch a
+current of dVT/(n U_T/I + R), whose share of the tail falls as I_exp rises, and a 1 mV sink offset weighs four
+times an input offset. Under mismatch the interstage DC then stepped by up to 6 mV after a full-span gain step,
+with the servo holding it within 0.7 mV before the step.
+
+Each sink is now a stack of three lvt devices (W=150 L=1.5) in weak inversion, mastered by a stack of the same
+kind. A stack's mismatch is a fixed fraction of its current at any I_exp: the same deck gives 3.65 for the sinks
+and 3.64 for the other offsets. The stack also keeps the sinks' output resistance, and with it the gain at the top
+of the span; two devices in series lost 0.5 dB of range, three lose 0.2 dB.
+
+## Diodes at 4 U_T
+
+A diode-connected device's VSD is its VSG, and under 4 U_T its drain term bends the exponential law. With sixteen
+W=100 L=1 lvt units a side (W/L 1600) the diodes held 2.2 U_T at fs_hot_rlow (66 mV, 70 C, fast PMOS) and
+3.7 U_T at ff_hot. These were tried on a copy of the project, each with `signoff sim` of gain1_diodes, thd_low
+and gain_law at the corners named; the VSD is the smallest at the ten corners, from the design bench
+gain1_diodes.
+
+| attempt | smallest VSD (U_T, corner) | thd_bottom worst (dB) | gain_range tt / ff_hot_rhigh (dB) | kept |
+|---|---|---|---|---|
+| as it was | 2.23 (fs_hot_rlow) | -44.5 (ss_cold_rlow) | 23.78 / 20.28 | no |
+| diodes sixteen W=100 L=2 (W/L 800) | 3.67 (fs_hot_rlow) | -42.5 (ss_cold_rlow) | not run | no |
+| source shift raised (XRV longer) | +14 mV of VSD for 62 mV of shift, at tt | not run | not run | no: dp falls one for one |
+| diodes W/L 800, output pair W=200 L=1 | 3.67 (fs_hot_rlow) | -43.9 (ss_cold_rlow) | 23.68 / 20.24 | no |
+| diodes ten W=100 L=2 (W/L 500), output pair W=200 L=1 | 4.39 (fs_hot_rlow) | -43.4 (ss_cold_rlow) | 23.68 / 20.23 | no |
+| diodes W/L 800 with XRV 175 kOhm | 4.52 (fs_hot_rlow) | -44.0 (ss_cold_rlow) | 23.63 / 20.19 | no: gain_cm 0.86 dB at ss_cold and 1.0 V in |
+| diodes W/L 500, output pair as it was | 4.39 | -43.5 (ss_cold_rlow) | 23.74 / 20.26 | no |
+| diodes W/L 500, output pair sixteen W=130 L=0.5 a side (W/L 4160) | 4.39 (fs_hot_rlow) | -43.4 (ss_cold_rlow) | 23.78 / 20.29 | yes |
+
+L=2 is where the lvt device's threshold peaks against length (L=1.5 and 2.5 to 4 are 2 to 7 mV lower), so the
+denser, longer diodes keep at least 4.39 U_T at every corner. Their slope then sits further from the output
+pair's, which costs about 1 dB of HD3 at the bottom of the span at ss_cold_rlow: thd_bottom there is -43.4 dB,
+within the row's -40 dB but short of the -45 dB asked of the margin at all ten corners, which `signoff/pending`
+lists. The wider output pair holds the gain range, which follows the output pair's gm/ID from the bottom to the
+top of the span. gain1 now holds 13,011 um2 of gate.
+
+With the denser diodes and the stacked sinks, gain_lin_rlow_mc (10 mismatch samples at ss_cold_rlow) rose from
+1.16 to 1.22 dB, sample 6, against 1.2 dB; gain_lin at ss_cold_rlow itself went from 0.96 to 1.07 dB. These were
+tried, each from `signoff sim signoff/rajvga.toml gain_law --corner ss_cold_rlow --samples 10` on a copy of the
+project:
+
+| attempt | gain_lin_rlow_mc (dB) | gain_range tt / ff_hot_rhigh (dB) | kept |
+|---|---|---|---|
+| output pair sixteen W=130 L=0.5 a side (as built) | 1.220 | 23.78 / 20.29 | yes |
+| output pair sixteen W=100 L=0.5 a side | 1.221 | 23.74 / 20.26 | no |
+| output pair sixteen W=260 L=1 a side | 1.223 | 23.73 / 20.27 | no |
+
+The output pair does not move it, so the bend comes from the diodes' and the sinks' share of the law; the row stays
+in `signoff/pending` with its best figure.
