@@ -152,20 +152,27 @@ while k < 2
   end
   let bu = b * 1e6
   echo "b_gain2_dc_sources_{$point}_ua = $&bu"
-  foreach servo servo1 servo2
-    let b = 0
-    foreach u 1 2 3 4 5
-      let b = b + @m.x{$servo}.xpr{$u}.msky130_fd_pr__pfet_01v8[id]
-    end
-    let bu = b * 1e6
-    echo "b_{$servo}_reference_{$point}_ua = $&bu"
-    let b = @m.x{$servo}.xpn.msky130_fd_pr__pfet_01v8[id] + @m.x{$servo}.xpq.msky130_fd_pr__pfet_01v8[id]
-    let bu = b * 1e6
-    echo "b_{$servo}_tail_reference_and_replica_{$point}_ua = $&bu"
-    let b = @m.x{$servo}.xpb4.msky130_fd_pr__pfet_01v8[id] + @m.x{$servo}.xps.msky130_fd_pr__pfet_01v8[id] + @m.x{$servo}.xpt.msky130_fd_pr__pfet_01v8[id]
-    let bu = b * 1e6
-    echo "b_{$servo}_sense_bias_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3 4 5
+    let b = b + @m.xservo1.xpr{$u}.msky130_fd_pr__pfet_01v8[id] + @m.xservo2.xpr{$u}.msky130_fd_pr__pfet_01v8[id]
   end
+  let bu = b * 1e6
+  echo "b_servo_references_{$point}_ua = $&bu"
+  let b = @m.xservo1.xpn.msky130_fd_pr__pfet_01v8[id] + @m.xservo1.xpq.msky130_fd_pr__pfet_01v8[id]
+  let bu = b * 1e6
+  echo "b_servo1_tail_reference_and_replica_{$point}_ua = $&bu"
+  let b = @m.xservo1.xcp2.msky130_fd_pr__nfet_01v8[id] + @m.xservo1.xcp3.msky130_fd_pr__nfet_01v8[id] + @m.xservo1.xcn2.msky130_fd_pr__nfet_01v8[id] + @m.xservo1.xcn3.msky130_fd_pr__nfet_01v8[id]
+  let bu = b * 1e6
+  echo "b_servo1_corrector_dumps_{$point}_ua = $&bu"
+  let b = @m.xservo2.xpn.msky130_fd_pr__pfet_01v8[id] + @m.xservo2.xnq.msky130_fd_pr__nfet_01v8[id]
+  let bu = b * 1e6
+  echo "b_servo2_tail_reference_and_replica_{$point}_ua = $&bu"
+  let b = 0
+  foreach u 1 2 3
+    let b = b + @m.xservo2.xtp{$u}.msky130_fd_pr__pfet_01v8[id] + @m.xservo2.xtn{$u}.msky130_fd_pr__pfet_01v8[id]
+  end
+  let bu = b * 1e6
+  echo "b_servo2_corrector_tails_{$point}_ua = $&bu"
   let total = -i(vdd) * 1e6
   echo "i_total_{$point}_ua = $&total"
   let k = k + 1

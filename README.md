@@ -2,7 +2,7 @@
 
 rajvga is a dB-linear variable-gain amplifier for the automatic gain control of a hearing-instrument chip on
 SKY130. It gives more than 20 dB of gain range, linear in decibels, on a 1.62 to 1.98 V rail between 0 and 70 C,
-and draws 57.9 uW at 1.8 V and at most 65.9 uW anywhere on the rail (the top of the span, where it draws most).
+and draws 61.1 uW at 1.8 V and at most 69.5 uW anywhere on the rail (the top of the span, where it draws most).
 Every block is transistors from the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, with
 res_high_po resistors and cap_mim_m3_1 capacitors.
 
@@ -182,7 +182,7 @@ on the testpad bench's pad current and hold its slope, intercept and conformity 
 master. model_err and model_range come from the model bench, which fits the model's parameters to simulations of
 the blocks at the same corner and then compares it with the whole chain's AC gain over the span. The powerup rows
 are the largest distance of the mirror and pad loops' nodes from their operating point 1 ms after a 10 us supply
-ramp, with tm low and high; the same runs give an idle supply current of 26.1 to 27.4 uA. gain_cm is the largest
+ramp, with tm low and high; the same runs give an idle supply current of 27.8 to 29.3 uA. gain_cm is the largest
 distance, over the bottom, middle and top of the span, of the gain at 0.55 and 1.0 V of input common mode from
 its value at 0.75 V. supply_rej_mc is the differential output from 1 V on vdd over the differential gain, 100 Hz
 to 10 kHz, at the top of the span. gain_vdd_sens is the gain's peak-to-peak swing for 10 mV of ripple at 100 Hz
@@ -249,27 +249,31 @@ through the masters of rajvga_expmir.
 | | S_CD master | 3.25 | 3.25 | 2G |
 | | S_CD copy | 3.25 | 3.25 | 2G into sab |
 | | followers | 2.00 | 2.00 | 1 uA each, the least that keeps mirror_pm at 60 deg |
-| rajvga_gain1 | diodes | 2.13 | 2.13 | the 2.4 uA input tail, of which the servo's corrector pair supplies about 0.2 uA |
-| | output tail | 0.67 | 3.02 | 4 I_exp |
+| rajvga_gain1 | diodes | 2.51 | 2.51 | the 2.4 uA input tail and servo1's 0.2 uA of correction fingers, less what the input pair's own drains take |
+| | output tail | 0.68 | 3.04 | 4 I_exp |
 | rajvga_gain2 | reference | 0.50 | 0.50 | |
 | | input tails | 1.22 | 1.21 | two 0.625 uA tails |
 | | cascode bias and tail master | 0.12 | 0.32 | 0.03 uA and I_exp/3 |
 | | output sources | 0.70 | 3.11 | 2 I_exp a side |
 | rajvga_load | common-mode divider | 0.91 | 0.88 | two 1 MOhm resistors in series across vdd |
-| rajvga_servo | reference, corrector tail and sense bias | 0.72 | 0.72 | 0.5 uA reference, 0.2 uA corrector tail |
+| rajvga_servo1, rajvga_servo2 | references | 1.01 | 1.01 | 0.5 uA each |
+| rajvga_servo1 | tail reference and replica | 0.20 | 0.20 | 0.1 uA each |
+| | corrector fingers into vdd | 0.41 | 0.41 | two of each side's three fingers |
+| rajvga_servo2 | tail reference and replica | 0.21 | 0.21 | 0.1 uA each |
+| | corrector tails | 0.23 | 0.23 | 75 nA a side, of which 25 nA into each of gain2's diodes |
 | rajvga_tmux | | 0.00 | 0.00 | pad copy off in normal mode |
 | pins | ibias and ic | 2.00 | 2.00 | drawn from vdd by the bench |
-| all | | 26.7 | 32.2 | |
+| all | | 28.5 | 33.9 | |
 
 | corner | vdd | bottom (uA) | top (uA) | power at the top (uW) |
 |---|---|---|---|---|
-| tt | 1.80 V | 26.7 | 32.2 | 57.9 |
-| ss_cold | 1.62 V | 26.1 | 31.2 | 50.5 |
-| ff_hot | 1.98 V | 27.4 | 33.3 | 65.9 |
-| ss_cold_rlow | 1.62 V | 26.1 | 32.5 | 52.7 |
-| ff_hot_rhigh | 1.98 V | 27.3 | 32.0 | 63.4 |
+| tt | 1.80 V | 28.5 | 33.9 | 61.1 |
+| ss_cold | 1.62 V | 27.8 | 32.9 | 53.3 |
+| ff_hot | 1.98 V | 29.2 | 35.1 | 69.5 |
+| ss_cold_rlow | 1.62 V | 27.8 | 34.3 | 55.5 |
+| ff_hot_rhigh | 1.98 V | 29.1 | 33.8 | 67.0 |
 
-The power column is the power_rail row. At the crossings the power bench gives 50.5 to 64.6 uW (below).
+The power column is the power_rail row of `signoff run signoff/rajvga.toml`.
 
 ### Area
 
@@ -279,20 +283,23 @@ spacing or wiring.
 
 | cell | gate (um2) | resistor body (um2) | MIM (um2) |
 |---|---|---|---|
-| rajvga_bias | 2,084 | 0 | 0 |
+| rajvga_bias | 2,116 | 0 | 0 |
 | rajvga_core | 6,468 | 0 | 0 |
 | rajvga_expmir | 6,772 | 0 | 72,000 |
-| rajvga_gain1 | 10,040 | 963 | 0 |
+| rajvga_gain1 | 13,011 | 732 | 0 |
 | rajvga_gain2 | 8,892 | 220 | 0 |
 | rajvga_load | 0 | 1,148 | 0 |
-| rajvga_servo | 2,710 | 350 | 8,000 |
+| rajvga_servo1 | 9,285 | 1,085 | 19,999 |
+| rajvga_servo2 | 7,320 | 980 | 15,999 |
 | rajvga_tmux | 1,534 | 0 | 0 |
 | rajvga_vi | 2,873 | 116 | 0 |
-| chain | 41,373 | 2,798 | 80,000 |
+| chain | 58,271 | 4,282 | 107,998 |
 
-gain1 went from 33,800 to 10,040 um2 of gate. The MIM grew from 41,400 to 80,000 um2: the summing-node capacitors
-now return to vdd and were resized with the 1 uA followers to keep mirror_pm (29 and 115 pF), and the servo
-adds 16 pF.
+gain1 went from 33,800 to 13,011 um2 of gate; the stacked sinks and the denser diodes of this design added about
+3,000 um2 to the lean cell's 10,040. The two servos hold 16,605 um2 of gate, most of it in the sense pairs
+(2,000 um2 a side in each, set by the output DC step) and the correctors, 2,065 um2 of resistor body and
+36,000 um2 of MIM: 24 pF of integrator and 16 or 8 pF of start-up capacitance each. The summing-node capacitors
+of rajvga_expmir (29 and 115 pF) hold the rest of the MIM.
 
 ### Crossings
 
@@ -336,16 +343,21 @@ with the fast PMOS (see the note on the DC servo). The gain at 100 Hz there is s
 ### Mismatch at the worst corners
 
 Each mismatch figure was also run once with 10 fixed-seed samples at the corner where its nominal figure was
-worst, and dc_span at the crossing where the servo has almost no loop gain. These runs are outside CI, with the
-extracted core and the other blocks from their schematics.
+worst, and the DC path at the crossing where the old servo had lost its loop gain. These runs are outside CI, with
+the extracted core and the other blocks from their schematics. The thd and pad_err lines come from the design
+before the servos were split and were not rerun.
 
 | figure | corner | command | worst of 10 | limit |
 |---|---|---|---|---|
-| thd (dB) | ss_hot | `signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10` | -52.4 (sample 9) | -40 |
-| gain_lin (dB) | ss_cold_rlow | the row gain_lin_rlow_mc of `signoff run signoff/rajvga.toml` | 1.16 (sample 10) | 1.2 |
-| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow,sf_cold --samples 10` | 0.54 (sample 10) | 3 |
+| thd (dB) | ss_hot | `signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10` (previous design) | -52.4 (sample 9) | -40 |
+| gain_lin (dB) | ss_cold_rlow | the row gain_lin_rlow_mc of `signoff run signoff/rajvga.toml` | 1.22 (sample 6), missed | 1.2 |
+| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow,sf_cold --samples 10` (previous design) | 0.54 (sample 10) | 3 |
 | pad_err (%) | sf_cold | the same run | 0.59 (sample 10) | 3 |
-| dc_span (mV) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml dc_span --corner fs_hot_rlow --samples 10` | 44.5 (sample 6), missed | 5 |
+| dc_span (mV) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml dc_span --corner fs_hot_rlow --samples 10` | 0.112 (sample 6) | 5 |
+| dc_step (mV) | ss_cold_rlow | `signoff sim benches/crossings/crossings.toml dc_step --corner ss_cold_rlow,fs_hot_rlow --samples 10` | 3.52 | 5 |
+| dc_step (mV) | fs_hot_rlow | the same run | 3.91 (sample 4) | 5 |
+| dc_ramp (mV) | ss_cold_rlow | the same run | 1.85 | 2 |
+| dc_ramp (mV) | fs_hot_rlow | the same run | 2.20 (sample 4), over the limit of the tt row | 2 |
 
 What is not built yet, and every unmet item, stands in `signoff/pending`, which the test command prints.
 

@@ -203,22 +203,21 @@ The plot comes from `make plots`, which runs noise_density at tt, ss_cold and ff
 
 | corner | vdd | supply current, bottom of the span (uA) | supply current, top (uA) | power at the top (uW) |
 |---|---|---|---|---|
-| tt | 1.80 V | 26.7 | 32.2 | 57.9 |
-| ss_cold | 1.62 V | 26.1 | 31.2 | 50.5 |
-| ff_hot | 1.98 V | 27.4 | 33.3 | 65.9 |
-| ss_cold_rlow | 1.62 V | 26.1 | 32.5 | 52.7 |
-| ff_hot_rhigh | 1.98 V | 27.3 | 32.0 | 63.4 |
+| tt | 1.80 V | 28.5 | 33.9 | 61.1 |
+| ss_cold | 1.62 V | 27.8 | 32.9 | 53.3 |
+| ff_hot | 1.98 V | 29.2 | 35.1 | 69.5 |
+| ss_cold_rlow | 1.62 V | 27.8 | 34.3 | 55.5 |
+| ff_hot_rhigh | 1.98 V | 29.1 | 33.8 | 67.0 |
 
 The power column is the row power_rail of `signoff run signoff/rajvga.toml` (the specification's power row binds
 tt alone), and the currents come from `signoff sim signoff/rajvga.toml supply_budget --corner C --samples 0`, which
 reads each block's and each branch's current. Each includes the 1 uA of ibias and the 1 uA of ic that the bench
-draws from vdd. At the five crossings the power at the top of the span is 50.5 to 64.6 uW (`signoff sim
-benches/crossings/crossings.toml power --corner C --samples 0`). The powerup runs give an idle supply current of
-26.1 to 27.4 uA over the five corners.
+draws from vdd. The powerup rows of the same run give an idle supply current of 27.8 to 29.3 uA over the five corners, tm low
+or high.
 
 At tt, the top of the span draws 4.6 uA in rajvga_bias, 4.5 in rajvga_vi, 9.2 in rajvga_expmir (2G twice, I_exp
-and the two 1 uA followers), 5.2 in rajvga_gain1 (its 2.4 uA input tail and 4 I_exp), 5.1 in rajvga_gain2, 0.9
-in rajvga_load's common-mode divider, the two DC servos and 2.0 in the two pins. The README gives every branch.
+and the two 1 uA followers), 5.6 in rajvga_gain1 (its 2.4 uA input tail, servo1's correction and 4 I_exp), 5.1 in
+rajvga_gain2, 0.9 in rajvga_load's common-mode divider, 1.1 and 1.0 in the two DC servos and 2.0 in the two pins. The README gives every branch.
 
 ## Input common mode
 
