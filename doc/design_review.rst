@@ -6,7 +6,8 @@ A second reading of the plan later added R11 and R12. A review of the first cut,
 crossings of the specification's ranges and at the edges of its use, added R13 to R21. The model and the
 datasheet's runs added R22 and R23. A review of the signed-off design, by the specification's owner and a reviewer
 who had no part in the design, added R24 to R29 and the cases found sound in S2. A review of the lean design added
-R30 to R33 and the cases found sound in S3. The runs of R1 to R12 are
+R30 to R33 and the cases found sound in S3, and a review of the per-cell servos by a reviewer who had no part in
+them added R34, R35 and S4. The runs of R1 to R12 are
 those of the first cut. Where a later row changed the design, it says so, and the current figures are in the rows
 R24 to R33, in S2, S3 and in the README. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
@@ -354,3 +355,30 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - None needed.
      - Not rerun on this design: the overload recovery and the gain-cell headroom survey. The settled output DC
        is the row dc_span_mc, and the THD at 1 kHz the row thd.
+   * - R34
+     - A 50 Hz tone at the top of the span, 200 mVpp out: THD -54.1 dB at tt, -52.1 dB at ss_cold_rlow, -53.3 dB at
+       ff_hot, -52.5 dB at ss_hot, -55.6 dB at fs_hot_rlow, mostly second harmonic (-50.2 to -43.1 dB at 400 mVpp).
+       It grows about 4 dB from 100 Hz down to 50 Hz, and thd_100 tests 100 Hz only.
+     - degrades audio at the bottom of the tone band
+     - Not fixed here. The second harmonic is the servos' (see R31); the start-up capacitors from md to vr lower
+       the sense mirrors' pole further. A start-up aid that ties md to vr only at power-up, or a sense pair that
+       compresses less at the taps, are the leads. Listed in ``signoff/pending``.
+     - A review deck outside the project's benches (200 mVpp and 400 mVpp at 50 Hz, tt, ss_cold_rlow, ff_hot, ss_hot
+       and fs_hot_rlow, schematic blocks with the extracted core).
+   * - R35
+     - The bottom of the span at 400 mVpp out, 50 Hz: THD -39.8 dB at tt, the gain cells' third harmonic (-51.8 dB
+       at 200 mVpp). The denser diodes of R33 cost about 1 dB of it.
+     - low: the specification binds 200 mVpp, but the AGC's 400 mVpp at the bottom sits on the -40 dB line
+     - Not fixed here; listed in ``signoff/pending`` with thd_bottom_margin.
+     - The same review deck at tt.
+   * - S4
+     - Found sound by the review of the per-cell servos: a tone playing while vc steps and ramps over the span
+       (1 kHz: 0.147 mV of DC move, the same as the design bench dc_step_tone; 50 Hz: 0.21 mV averaged over a
+       period); the 50 Hz gain within 0.37 dB of 1 kHz; ten times the normal input for 10 ms at 1 kHz and 100 Hz
+       (DC within 1 mV 10.6 and 17.3 ms after the burst starts, no wind-up); an AGC-like pattern of ten moves in
+       200 ms (1 us releases 0.79 to 2.51 mV and 20 ms releases 0.66 to 1.47 mV over 5 samples at tt, no
+       build-up); the servos' attenuation and corners at ff_hot, fs_hot_rlow and ss_hot.
+     - none
+     - None needed.
+     - Review decks outside the project's benches, tt nominal unless stated; the tone cases were not run under
+       mismatch or at other corners, nor the overload away from the top of the span.

@@ -219,13 +219,13 @@ full-span step of vc moves it by (k - 1) times that, 3.21 mV at most (dc_step_mc
 
 ### Supply rejection
 
-From 1 V on vdd, the differential output referred to the input is -70.2 dB or lower from 100 Hz to 10 kHz at the
-top of the span, worst of 10 samples at tt (supply_rej_mc). 10 mV of ripple at 100 Hz or 10 kHz moves the gain by
-at most 0.047 dB pp at the top of the span over the five corners (gain_vdd_sens). Over the rest of the span it
-moves more: 0.114 dB pp at the bottom and 0.068 dB at the middle at tt (`signoff sim signoff/rajvga.toml
-vdd_ripple --corner tt --samples 0 --at vcpoint=-0.2,0`), and at the top 0.073 dB at ss_hot and 0.057 dB at
-ff_lowv_hot (crossings). `signoff/pending` lists it, and the note on supply rejection gives the cause and six
-attempts.
+From 1 V on vdd, the differential output referred to the input is -62.8 dB or lower from 100 Hz to 10 kHz at the
+top of the span, worst of 10 samples at tt (supply_rej_mc; -70.2 dB with the single servo;
+the cause of the 7 dB loss was not analysed). 10 mV of ripple at 100 Hz or 10 kHz moves the gain by at most
+0.048 dB pp at the top of the span over the five corners (gain_vdd_sens). Over the rest of the span it moves more:
+0.117 dB pp at the bottom and 0.069 dB at the middle at tt (`signoff sim signoff/rajvga.toml vdd_ripple --corner tt
+--samples 0 --at vcpoint=-0.2,0`). `signoff/pending` lists it, and the note on supply rejection gives the cause and
+six attempts.
 
 ### Current budget
 
@@ -305,11 +305,13 @@ of rajvga_expmir (29 and 115 pF) hold the rest of the MIM.
 
 The crossings of the specification's ranges are run outside CI, with the corners of
 `benches/crossings/crossings.toml`: ss_hot (ss, 1.62 V, 70 C, res and cap high), ff_lowv_hot (ff, 1.62 V, 70 C),
-ff_cold (ff, 1.98 V, 0 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot_rlow (fs, 1.62 V, 70 C, res and cap low). The
-table comes from `signoff sim benches/crossings/crossings.toml conv_law gain_law thd thd_low noise testpad
-mirror_loop pad_loop gain_rail powerup --corner ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 0` and
-the same command for power, gain_cm, vdd_ripple and lf_droop, on the final circuit, with the extracted core and
-the other blocks from their schematics.
+ff_cold (ff, 1.98 V, 0 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot_rlow (fs, 1.62 V, 70 C, res and cap low). On the
+final circuit, with the extracted core and the other blocks from their schematics, the table comes from
+`signoff sim benches/crossings/crossings.toml conv_law gain_law thd noise testpad --corner
+ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 0`, the same command for thd_low, lf_droop, servo_atten,
+servo_headroom, gain1_diodes, thd_low_tone and power, and dc_span, dc_step with 10 samples (below). The rows marked
+"previous design" (mirror_pm, pad_pm, rail_monotonic, the powerup rows, gain_cm and gain_vdd_sens) come from the
+design before the servos were split and gain1's diodes and sinks changed, and were not rerun.
 
 | figure | ss_hot | ff_lowv_hot | ff_cold | sf_cold | fs_hot_rlow |
 |---|---|---|---|---|---|
@@ -317,28 +319,31 @@ the other blocks from their schematics.
 | conv_err (%) | 3.60 | 3.88 | 4.24 | 4.15 | 4.80 |
 | mirror_copy (%) | 0.63 | 0.61 | 0.32 | 0.29 | 1.82 |
 | two_ic_curve (%) | 3.46 | 3.72 | 4.03 | 4.41 | 4.59 |
-| gain_range (dB) | 22.18 | 23.06 | 23.53 | 24.72 | 26.20 |
-| gain_lin (dB) | 0.64 | 0.69 | 0.75 | 0.74 | 0.87 |
-| noise (uVrms) | 20.9 | 20.2 | 16.0 | 16.4 | 20.3 |
-| thd (dB) | -59.3 | -69.9 | -68.7 | -68.6 | -80.4 |
-| thd_bottom (dB) | -57.0 | -52.0 | -55.8 | -53.2 | -45.4 |
-| thd_middle (dB) | -55.8 | -59.8 | -72.9 | -71.3 | -64.6 |
+| gain_range (dB) | 21.93 | 22.82 | 23.19 | 24.39 | 26.11 |
+| gain_lin (dB) | 0.69 | 0.77 | 0.85 | 0.84 | 0.95 |
+| noise (uVrms) | 23.6 | 22.2 | 17.9 | 18.2 | 18.7 |
+| thd (dB) | -54.6 | -64.0 | -78.1 | -76.6 | -78.6 |
+| thd_bottom (dB) | -58.4 | -53.0 | -55.2 | -51.6 | -46.6 |
+| thd_middle (dB) | -58.8 | -58.2 | -76.5 | -74.7 | -64.6 |
+| thd_100 (dB) | -53.6 (missed) | -57.5 | -55.9 | -55.7 | -59.7 |
 | pad_err (%) | 0.030 | 0.047 | 0.070 | 0.024 | 0.085 |
 | vcg clear of the rails (V) | 0.68 | 0.50 | 0.58 | 0.73 | 0.44 |
-| mirror_pm (deg) | 68.3 | 66.5 | 65.9 | 66.1 | 63.8 |
-| pad_pm (deg) | 72.5 | 72.8 | 72.5 | 75.7 | 73.5 |
-| rail_monotonic (dB) | 4e-07 | 2e-07 | 7e-07 | 0.0086 | 2e-07 |
-| powerup_normal (mV) | 0.0074 | 0.014 | 0.0011 | 0.00083 | 0.067 |
-| powerup_test (mV) | 0.0059 | 0.013 | 0.00045 | 0.00031 | 0.070 |
-| power (uW) | 50.5 | 51.2 | 64.6 | 51.2 | 52.7 |
-| gain_cm (dB) | 0.21 | 0.11 | 0.25 | 0.25 | 0.10 |
-| gain_vdd_sens (dB) | 0.073 (missed) | 0.057 (missed) | 0.047 | 0.023 | 0.050 |
-| lf_droop (dB) | 0.05 | 0.08 | 0.37 | 0.38 | no corner found at the bottom and middle (servo without loop gain) |
+| power (uW) | 53.4 | 54.1 | 68.2 | 54.0 | 55.6 |
+| lf_droop (dB) | 0.10 | 0.13 | 0.18 | 0.18 | 0.12 |
+| servo_atten (dB) | 56.9 | 58.7 | 63.7 | 55.0 | 55.1 |
+| servo headroom, drain-end of each stack (mV) | 71.6 | 61.9 | 74.3 | 31.2 (missed) | 28.0 (missed) |
+| gain1's diodes, least VSD (U_T) | 12.7 | 6.9 | 14.8 | 24.0 | 4.39 |
+| mirror_pm (deg), previous design | 68.3 | 66.5 | 65.9 | 66.1 | 63.8 |
+| pad_pm (deg), previous design | 72.5 | 72.8 | 72.5 | 75.7 | 73.5 |
+| rail_monotonic (dB), previous design | 4e-07 | 2e-07 | 7e-07 | 0.0086 | 2e-07 |
+| powerup_normal (mV), previous design | 0.0074 | 0.014 | 0.0011 | 0.00083 | 0.067 |
+| powerup_test (mV), previous design | 0.0059 | 0.013 | 0.00045 | 0.00031 | 0.070 |
+| gain_cm (dB), previous design | 0.21 | 0.11 | 0.25 | 0.25 | 0.10 |
+| gain_vdd_sens (dB), previous design | 0.073 (missed) | 0.057 (missed) | 0.047 | 0.023 | 0.050 |
 
-At fs_hot_rlow the DC servo has almost no loop gain: its integrator loads and corrector run out of room at 70 C
-with the fast PMOS (see the note on the DC servo). The gain at 100 Hz there is still within 0.07 dB of the gain at
-1 kHz, but the output DC is not held: under mismatch it moves by up to 44.5 mV over the span (below).
-`signoff/pending` lists this and the gain's sensitivity to vdd.
+The servos keep their loop gain at every crossing, and at fs_hot_rlow, where the old servo had none, the output DC
+under mismatch now moves by 0.112 mV over the span. `signoff/pending` lists the THD at 100 Hz at ss_hot, servo2's
+headroom at sf_cold and fs_hot_rlow, and the gain's sensitivity to vdd.
 
 ### Mismatch at the worst corners
 

@@ -62,22 +62,22 @@ its worst figure over the five corners and where it falls. The mismatch rows are
 | conv_err | converter against its fitted exponential, I_C = 1.0 uA | at most 6% | 5.27% | ss_cold_rlow | extracted core |
 | conv_span | converter output over the span | at least 11 dB | 11.18 dB | ff_hot_rhigh | extracted core |
 | gain_range | gain at 1 kHz over the span | at least 20 dB | 20.29 dB | ff_hot_rhigh | transistors |
-| gain_lin | gain in dB against its best-fit line in vc | at most 1.2 dB | 0.96 dB | ss_cold_rlow | transistors |
+| gain_lin | gain in dB against its best-fit line in vc | at most 1.2 dB | 1.07 dB | ss_cold_rlow | transistors |
 | power | tt, 1.8 V, top of the span, tm low | at most 90 uW | 61.1 uW | tt | transistors |
 | noise | input-referred, 100 Hz to 10 kHz, top of the span, .noise | at most 30 uVrms | 24.5 uVrms | ff_hot_rhigh | transistors |
-| thd | top of the span, 200 mVpp differential out, 1 kHz | at most -40 dB | -69.4 dB | ss_cold_rlow | transistors |
+| thd | top of the span, 200 mVpp differential out, 1 kHz | at most -40 dB | -80.8 dB | ff_hot | transistors |
 | pad_err | pad current against I_exp over the span, tpad 0, 0.5 and 1.0 V | at most 3% | 0.071% | ff_hot | transistors |
-| function | whole circuit in transient, output level change over the span | at least 20 dB | 20.63 dB | ff_hot_rhigh | transistors |
+| function | whole circuit in transient, output level change over the span | at least 20 dB | 20.28 dB | ff_hot_rhigh | transistors |
 | mirror_pm | phase margin of the converter's level-shift loops | at least 60 deg | 63.4 deg | ss_cold_rlow | transistors |
 | pad_pm | phase margin of the pad-cascode loop, test mode | at least 60 deg | 72.2 deg | ff_hot | transistors |
 | model_err | model against the transistor chain over the span | at most 0.5 dB | 0.037 dB | tt | model |
 | model_range | gain range of the model over the span | at least 20 dB | 20.30 dB | ff_hot_rhigh | model |
-| conv_err_mc | conv_err, worst of 10 samples | at most 6% | 5.03% | tt | extracted core |
-| gain_lin_mc | gain_lin, worst of 10 samples | at most 1.2 dB | 0.90 dB | tt | transistors |
-| thd_mc | thd, worst of 10 samples | at most -40 dB | -68.1 dB | tt | transistors |
-| pad_err_mc | pad_err, worst of 10 samples | at most 3% | 0.57% | tt | transistors |
+| conv_err_mc | conv_err, worst of 10 samples | at most 6% | 4.92% | tt | extracted core |
+| gain_lin_mc | gain_lin, worst of 10 samples | at most 1.2 dB | 0.98 dB | tt | transistors |
+| thd_mc | thd, worst of 10 samples | at most -40 dB | -71.0 dB | tt | transistors |
+| pad_err_mc | pad_err, worst of 10 samples | at most 3% | 0.76% | tt | transistors |
 | gain_range_24 | stretch | at least 24 dB | 20.29 dB | ff_hot_rhigh | transistors, missed at tt, ss_cold and ff_hot_rhigh |
-| thd_50 | stretch | at most -50 dB | -69.4 dB | ss_cold_rlow | transistors |
+| thd_50 | stretch | at most -50 dB | -80.8 dB | ff_hot | transistors |
 
 "Transistors" means the extracted core with the other blocks from their schematics. The model rows come from the
 model bench, whose parameters are fitted to block simulations at the same corner (see Model, below). The README
@@ -89,20 +89,20 @@ The project holds its own rows beside them, from the same run.
 |---|---|---|---|---|
 | mirror_copy | I_exp master against S_AB - S_CD, 1.0 and 0.6 uA | at most 2% | 0.69% | ff_hot |
 | two_ic_curve | converter against 2b^2 exp(x/b) at 1.0 and 0.6 uA | at most 6% | 5.75% | ss_cold_rlow |
-| rail_monotonic | largest fall of the gain as vc rises from 0 V to vdd | at most 0.05 dB | 4.2e-6 dB | ff_hot |
-| thd_bottom | bottom of the span, 200 mVpp out | at most -40 dB | -46.2 dB | ss_cold_rlow |
-| thd_middle | middle of the span, 200 mVpp out | at most -40 dB | -67.7 dB | ss_cold_rlow |
-| thd_mc_rlow | thd, worst of 10 samples at ss_cold_rlow | at most -40 dB | -66.8 dB | ss_cold_rlow |
-| powerup_normal, powerup_test | mirror and pad loops' distance from their operating point 1 ms after a 10 us supply ramp | at most 1 mV | 0.056 mV | ff_hot |
+| rail_monotonic | largest fall of the gain as vc rises from 0 V to vdd | at most 0.05 dB | 4.0e-6 dB | ff_hot |
+| thd_bottom | bottom of the span, 200 mVpp out | at most -40 dB | -43.7 dB | ss_cold_rlow |
+| thd_middle | middle of the span, 200 mVpp out | at most -40 dB | -70.3 dB | ss_cold_rlow |
+| thd_mc_rlow | thd, worst of 10 samples at ss_cold_rlow | at most -40 dB | -69.3 dB | ss_cold_rlow |
+| powerup_normal, powerup_test | mirror and pad loops' distance from their operating point 1 ms after a 10 us supply ramp | at most 1 mV | 0.103 mV | ff_hot_rhigh |
 | testprog_slope | test program's slope on the pad against the fit on I_exp | at most 6.9% | 0.016% | ff_hot_rhigh |
 | testprog_intercept | the same for the intercept | at most 3.1% | 0.056% | ff_hot |
 | testprog_err | the same for the conformity | at most 8.8 points | 0.0013 points | ff_hot |
 | power_rail | power at the top of the span, tm low | at most 90 uW | 69.5 uW | ff_hot |
-| gain_cm | gain at 0.55 and 1.0 V of input common mode against 0.75 V, bottom, middle and top of the span | at most 1.0 dB | 0.41 dB | ss_cold |
-| thd_cm | thd at 0.55 and 1.0 V of input common mode | at most -40 dB | -69.0 dB | ss_cold_rlow |
-| supply_rej_mc | differential output from 1 V on vdd over the gain, 100 Hz to 10 kHz, top of the span, worst of 10 samples | at most -60 dB | -70.2 dB | tt |
-| gain_vdd_sens | gain swing for 10 mV of vdd ripple at 100 Hz and 10 kHz, top of the span | at most 0.05 dB | 0.047 dB | tt |
-| gain_lin_rlow_mc | gain_lin, worst of 10 samples at ss_cold_rlow | at most 1.2 dB | 1.16 dB | ss_cold_rlow |
+| gain_cm | gain at 0.55 and 1.0 V of input common mode against 0.75 V, bottom, middle and top of the span | at most 1.0 dB | 0.33 dB | ss_cold |
+| thd_cm | thd at 0.55 and 1.0 V of input common mode | at most -40 dB | -80.6 dB | ff_hot |
+| supply_rej_mc | differential output from 1 V on vdd over the gain, 100 Hz to 10 kHz, top of the span, worst of 10 samples | at most -60 dB | -62.8 dB | tt |
+| gain_vdd_sens | gain swing for 10 mV of vdd ripple at 100 Hz and 10 kHz, top of the span | at most 0.05 dB | 0.048 dB | tt |
+| gain_lin_rlow_mc | gain_lin, worst of 10 samples at ss_cold_rlow | at most 1.2 dB | 1.22 dB, missed | ss_cold_rlow |
 | noise_margin | noise, at every corner | at most 25 uVrms | 24.5 uVrms | ff_hot_rhigh |
 | dc_span_mc | differential output DC over the span, quiet input, worst of 10 samples | at most 5 mV | 0.077 mV | tt |
 | lf_droop | gain at 100 Hz against 1 kHz, bottom, middle and top of the span | at most 0.5 dB | 0.16 dB | ff_hot |
@@ -119,11 +119,11 @@ the span at I_C = 1.0 uA.
 
 | corner | bottom, -0.20 V (dB) | middle, 0 V (dB) | top, +0.20 V (dB) | range (dB) |
 |---|---|---|---|---|
-| tt | 6.4 | 19.2 | 30.4 | 24.03 |
-| ss_cold | 7.3 | 19.5 | 30.2 | 22.92 |
-| ff_hot | 4.3 | 17.8 | 29.8 | 25.56 |
-| ss_cold_rlow | 3.8 | 18.4 | 31.6 | 27.78 |
-| ff_hot_rhigh | 8.1 | 19.1 | 28.7 | 20.63 |
+| tt | 5.7 | 18.5 | 29.4 | 23.78 |
+| ss_cold | 6.6 | 18.8 | 29.1 | 22.57 |
+| ff_hot | 4.0 | 17.6 | 29.4 | 25.38 |
+| ss_cold_rlow | 3.2 | 17.8 | 30.8 | 27.62 |
+| ff_hot_rhigh | 7.7 | 18.6 | 28.0 | 20.28 |
 
 The slope of the gain follows 1/R of res_high_po through the transconductor, so the range is widest with low
 resistors and narrowest with high ones. The absolute gain also moves with temperature through the input pairs'
@@ -132,7 +132,8 @@ gm. An AGC loop only needs the gain to rise with vc, so it takes up both.
 ![Gain against vc at the five corners](plots/gain_corners.png)
 
 The plot comes from `make plots`, which runs `signoff sim signoff/rajvga.toml gain_law --corner C --samples 0` at
-the five corners, then `doc/plots/plot_chain.py`.
+the five corners, then `doc/plots/plot_chain.py`; it was drawn on the design before the servos were split and was
+not redrawn.
 
 ### Gain over the whole control rail
 
@@ -143,11 +144,11 @@ points from vc = 0 V to vdd.
 
 | vc - vcref (V) | -0.25 (vc = 0 V) | -0.196 | +0.002 | +0.20 | +0.29 | +0.47 | +1.55 (vc = vdd) |
 |---|---|---|---|---|---|---|---|
-| transistors (dB) | 4.75 | 6.57 | 19.32 | 30.41 | 34.34 | 35.13 | 36.01 |
-| model (dB) | beyond its limits | 6.60 | 19.31 | 30.44 | 34.49 | beyond its limits | beyond its limits |
+| transistors (dB) | 4.03 | 5.86 | 18.61 | 29.43 | 33.16 | 33.90 | 34.73 |
+| model (dB) | beyond its limits | 5.88 | 18.60 | 29.47 | 33.36 | beyond its limits | beyond its limits |
 
 The row rail_monotonic holds the gain's largest fall as vc rises over the rail at both values of I_C, at most
-4.2e-6 dB over the five corners (gain_rail, `signoff run signoff/rajvga.toml`).
+4.0e-6 dB over the five corners (gain_rail, `signoff run signoff/rajvga.toml`).
 
 ## Largest clean output
 
@@ -180,10 +181,10 @@ The plot comes from `make plots`, which runs thd_level at tt (`--at vcpoint=-0.2
 
 ## Noise
 
-The input-referred noise at the top of the span, from 100 Hz to 10 kHz by .noise, is 17.2 uVrms at tt, 17.5 at
-ss_cold, 17.6 at ff_hot, 13.9 at ss_cold_rlow and 22.0 at ff_hot_rhigh (noise row, `signoff run
+The input-referred noise at the top of the span, from 100 Hz to 10 kHz by .noise, is 19.2 uVrms at tt, 19.6 at
+ss_cold, 19.1 at ff_hot, 15.2 at ss_cold_rlow and 24.5 at ff_hot_rhigh (noise row, `signoff run
 signoff/rajvga.toml`). Spot densities from `signoff sim signoff/rajvga.toml noise_density --corner C --samples 0`
-are these.
+on the design before the servos were split (not rerun) are these.
 
 | corner | 100 Hz (nV/rtHz) | 1 kHz (nV/rtHz) | 10 kHz (nV/rtHz) | 100 Hz to 10 kHz (uVrms) |
 |---|---|---|---|---|
@@ -191,8 +192,8 @@ are these.
 | ss_cold | 268.8 | 183.0 | 171.0 | 17.50 |
 | ff_hot_rhigh | 311.3 | 227.8 | 216.8 | 22.01 |
 
-gain1 sets most of it. The model gives gain1 158.8 nV/rtHz white with a flicker corner at 130 Hz, and
-gain2 450.3 nV/rtHz with its corner at 167 Hz, referred to its own input (`make model-noise`, tt).
+gain1 sets most of it. The model gives gain1 176.8 nV/rtHz white with a flicker corner at 158 Hz, and
+gain2 468.5 nV/rtHz with its corner at 167 Hz, referred to its own input (`make model-noise`, tt).
 
 ![Input noise density](plots/noise_density.png)
 
@@ -250,9 +251,9 @@ the top over the five corners, with up to 0.88 dB of peaking near 10 Hz. From `s
 
 ## Supply rejection
 
-From 1 V on vdd, the differential output referred to the input is -70.2 dB or lower from 100 Hz to 10 kHz at the
+From 1 V on vdd, the differential output referred to the input is -62.8 dB or lower from 100 Hz to 10 kHz at the
 top of the span, worst of 10 mismatch samples at tt (supply_rej_mc). 10 mV of ripple at 100 Hz or 10 kHz moves
-the gain by at most 0.047 dB pp at the top of the span over the five corners (gain_vdd_sens). Both come from
+the gain by at most 0.048 dB pp at the top of the span over the five corners (gain_vdd_sens). Both come from
 `signoff run signoff/rajvga.toml`. Lower in the span the gain moves more: 0.114 dB pp at the bottom and 0.068 dB
 at the middle at tt (`signoff sim signoff/rajvga.toml vdd_ripple --corner tt --samples 0 --at
 vcpoint=-0.2,0`), and at the top 0.073 dB at ss_hot and 0.057 dB at ff_lowv_hot (crossings). The swing
@@ -313,19 +314,19 @@ span.
 
 | corner | model_err (dB) | model_range (dB) | chain range (dB) | Gm (uS) |
 |---|---|---|---|---|
-| tt | 0.037 | 24.04 | 24.04 | 3.52 |
-| ss_cold | 0.023 | 22.90 | 22.94 | 3.26 |
-| ff_hot | 0.025 | 25.58 | 25.57 | 3.84 |
-| ss_cold_rlow | 0.019 | 27.83 | 27.80 | 4.18 |
-| ff_hot_rhigh | 0.017 | 20.64 | 20.64 | 2.99 |
+| tt | 0.037 | 23.79 | 23.78 | 3.52 |
+| ss_cold | 0.014 | 22.55 | 22.57 | 3.26 |
+| ff_hot | 0.035 | 25.42 | 25.38 | 3.84 |
+| ss_cold_rlow | 0.033 | 27.68 | 27.62 | 4.18 |
+| ff_hot_rhigh | 0.022 | 20.30 | 20.29 | 2.99 |
 
 The model is valid between the control limits (vc - vcref from -0.232 to +0.29 V at tt), where it is within
 0.14 dB of the transistors over the whole rail record. Beyond the limits the transistor gain flattens and the
 model's does not, and the rail record marks those points invalid. Its THD and clean-level law is valid up to the
 clean level. It holds only the input pairs' law, so at tt it gives 0.37, 1.11 and 2.31 Vpp at the bottom, middle
 and top, against 0.44, 1.08 and 1.38 Vpp from transistors, and misses whatever else limits the swing at the top
-(`make model-clean`; its DC transfer of gain1 is taken with the servo's sense inputs tied together, so that the
-servo does not take the DC away). Its noise at the top of the span is 17.16 uVrms against 17.17 uVrms from the
+(`make model-clean`; its DC transfers of the cells are taken with their servos' sense inputs tied together, so that the
+servos do not take the DC away). Its noise at the top of the span is 19.18 uVrms against 19.17 uVrms from the
 chain's .noise at tt (`make model-noise`). The model leaves out the DC servos, whose high-pass lies below 6 Hz,
 outside the band it is used in.
 
@@ -345,6 +346,8 @@ from `doc/plots/core_layout.py`.
 - The servos' start-up after a supply ramp takes up to 232 ms under mismatch, against the 200 ms that
   servo_startup_mc asks, and gain_lin under mismatch at ss_cold_rlow reaches 1.22 dB (gain_lin_rlow_mc, 1.2 dB).
 - servo2 keeps only 28 to 31 mV above VDSAT at two crossings (fs_hot_rlow and sf_cold).
+- A 50 Hz tone at the top of the span gives -52.1 to -55.6 dB of THD at 200 mVpp out over five corners, the
+  servos' second harmonic (design review R34), and the bottom of the span at 400 mVpp out reaches -39.8 dB at tt.
 - 10 mV of supply ripple moves the gain by more than 0.05 dB below the top of the span (0.114 dB at the bottom at
   tt on the previous design) and at the top at two crossings.
 - The converter's aim of 5% and 11.5 dB at every corner is missed by a little (5.27% and 11.18 dB), inside the
@@ -354,7 +357,9 @@ from `doc/plots/core_layout.py`.
   side. Recovery from overload and the saturation survey of the
   review were not rerun on this design.
 - The model does not cover the gain beyond the control limits, distortion above the clean level, or the DC
-  servos' high-pass below 6 Hz. Its records in `doc/records` and the noise densities above come from the design
-  before the servos were split, and were not rerun.
+  servos' high-pass below 6 Hz. The noise densities above and the plots come from the design before the servos
+  were split and were not rerun; of the model's records, the rail and noise records were rerun on this design (`make model-rail
+  model-noise`), and the clean-level record was not: `make model-clean` ran out of its 30 minutes on a loaded
+  machine, so its 0.37, 1.11 and 2.31 Vpp are those of the previous design.
 
-`signoff/pending` lists the second to the fifth of these with their reasons.
+`signoff/pending` lists the second to the sixth of these with their reasons.

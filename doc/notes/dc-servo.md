@@ -58,7 +58,8 @@ mismatch samples at tt where a row has samples, the five corners otherwise:
 
 At 400 mVpp the THD at 100 Hz is -54.5 dB at tt and -52.9 dB at ss_cold_rlow, almost all second harmonic
 (`signoff sim signoff/rajvga.toml thd_low_tone --corner tt,ss_cold_rlow --samples 0`). At 1 kHz it is -80.8 dB or
-lower at the five corners (thd). The loops' corners from lf_droop at tt are 1.4 Hz at the bottom of the span,
+lower at the five corners (thd). A review deck found the second harmonic about 4 dB larger at 50 Hz: -54.1 dB at tt and -52.1 dB at
+ss_cold_rlow for 200 mVpp out at the top of the span (design review R34), which `signoff/pending` lists. The loops' corners from lf_droop at tt are 1.4 Hz at the bottom of the span,
 2.7 Hz in the middle and 4.7 Hz at the top, and 1.1 to 2.0 Hz and 3.3 to 6.2 Hz over the five crossings, whose
 servo_atten is 55.0 dB or more (`signoff sim benches/crossings/crossings.toml servo_atten lf_droop --corner
 ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 0`). The planted fault servo_sense_swapped crosses
