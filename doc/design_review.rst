@@ -7,9 +7,10 @@ crossings of the specification's ranges and at the edges of its use, added R13 t
 datasheet's runs added R22 and R23. A review of the signed-off design, by the specification's owner and a reviewer
 who had no part in the design, added R24 to R29 and the cases found sound in S2. A review of the lean design added
 R30 to R33 and the cases found sound in S3, and a review of the per-cell servos by a reviewer who had no part in
-them added R34, R35 and S4. The runs of R1 to R12 are
+them added R34, R35 and S4. A second such review of the same design, driving it as the AGC does, added R36 to
+R39 and S5. The runs of R1 to R12 are
 those of the first cut. Where a later row changed the design, it says so, and the current figures are in the rows
-R24 to R33, in S2, S3 and in the README. Each row gives the failing case, its severity, the fix, and
+R24 to R39, in S2 to S5 and in the README. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
 schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``signoff run signoff/rajvga.toml``.
 
@@ -382,3 +383,50 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - None needed.
      - Review decks outside the project's benches, tt nominal unless stated; the tone cases were not run under
        mismatch or at other corners, nor the overload away from the top of the span.
+   * - R36
+     - The gain range under mismatch at ff_hot_rhigh: 19.09 to 21.42 dB over 10 fixed-seed samples, five under
+       20 dB (nominal 20.29 dB); 22.28 to 25.24 dB at tt. The bottom of the span moves most (+2.0 dB in the worst
+       sample, +0.85 dB at the top), where I_exp is a small difference of two sums, so an additive error in I_exp
+       narrows the range; the cause was inferred, not traced.
+     - high: the 20 dB range is the headline figure, and no row holds it under mismatch
+     - Not fixed here. The internal bias that makes every current track res_high_po, as the control
+       transconductor's Gm does, is the planned lever; listed in ``signoff/pending``.
+     - A review deck outside the project's benches (the 1 kHz gain at the top and the bottom of the span, 10
+       samples at ff_hot_rhigh and at tt, schematic blocks with the extracted core).
+   * - R37
+     - Sleep by the supply: after vdd drops to 0 V for 100 ms and returns in 10 us at the top of the span, the
+       output DC swings -13.4 to -17.4 mV (5 samples at tt), peaks 26 ms after the supply returns, and is within
+       5 mV after 75 to 90 ms and within 1 mV after 129 to 162 ms. A 1 ms drop gives 5.7 mV, within 5 mV after
+       3.6 ms. At the bottom of the span the move is 4.4 mV or less. The gain is within 0.5 dB 0.85 ms after the
+       supply returns in every case.
+     - medium: at each wake the next stage and the AGC's detector see a thump of about 15 mV against 200 mVpp
+     - Not fixed here; the servos' sense stages restart from their pA bias, as in the start-up row. The
+       power-down mode with integrators that keep their charge is the planned fix; listed in ``signoff/pending``.
+     - The same review, a wake deck at tt (six cases, and 5 samples for the 100 ms and 1 ms drops at the top);
+       ibias and ic follow the rail in the deck, a source outside the IP.
+   * - R38
+     - THD at 10 kHz, 200 mVpp out: -66.4 dB at tt and -61.0 dB at ss_cold at the top of the span, mostly third
+       harmonic, against -83.3 and -85.1 dB at 1 kHz; -54.1 dB at the bottom at both corners. At 400 mVpp the
+       bottom gives -40.6 dB at tt and -39.7 dB at ss_cold, over the -40 dB line, as R35 at 50 Hz.
+     - low: inside the -40 dB that binds 200 mVpp, but the top of the tone band loses 17 to 24 dB of margin
+     - Not fixed here; the bottom at 400 mVpp joins R35 in ``signoff/pending``.
+     - The same review, a 10 kHz THD deck at tt and ss_cold, top and bottom of the span.
+   * - R39
+     - A 100 Hz tone that starts from a quiet input moves the output DC by 2.56 mV over about 300 ms at the middle
+       of the span and 0.92 mV at the bottom: the servos rectify the tone, the mechanism of R31.
+     - low: a slow drift under the AGC's detector, inside the step rows' bounds
+     - Not fixed here; it falls with the servos' second harmonic (R34).
+     - The same review, the control runs of an overload deck at tt.
+   * - S5
+     - Found sound by the second review of the per-cell servos: a 1 kHz tone at 200 mVpp while vc steps and
+       ramps over the span moves the output DC by 0.44 mV or less at ss_cold_rlow and fs_hot_rlow, and by 0.79
+       to 3.03 mV (step) and 0.31 to 1.91 mV (ramp) over 5 samples at tt, with 0.053 dB or less of gain overshoot
+       and no reversal beyond 0.006 dB; the gain at 10 kHz within 0.17 to 0.36 dB of 1 kHz at the ten corners,
+       the same at the bottom, middle and top within 0.08 dB, and a -3 dB bandwidth of 33 to 55 kHz; ten times
+       the normal input for 10 ms at the bottom and middle of the span, DC back within 1 mV 1 ms after the burst
+       at 1 kHz, no wind-up or latch; a dip from 1.8 to 1.62 V for 1 ms, gain back within 0.5 dB in 0.5 ms.
+     - none
+     - None needed.
+     - Review decks outside the project's benches, tt nominal unless stated; not run: the tone steps under
+       mismatch at the crossings, overload and sleep at other corners, and the range under mismatch at corners
+       other than ff_hot_rhigh and tt.

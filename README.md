@@ -48,10 +48,11 @@ Each Gilbert cell is a source-degenerated input pair with a reference tail, diod
 an output pair of the diodes' device whose tail copies I_exp. Its voltage gain is (I_tail/I_ref) R_L/(I_ref R_S +
 b), where b = I_ref/gm of the input devices, so the gain follows I_exp/I_ref with ratios of like devices and a
 linear input range of about I_ref R_S. gain1 has a 2.4 uA input tail copied 1:6 from a 0.4 uA reference, lvt
-diodes (W/L 1600 a side) and output pair (W/L 3200 a side), a 4 I_exp output tail and 900 kOhm interstage loads.
+diodes (W/L 500 a side, L = 2, at 4.4 U_T of VSD or more at the ten corners) and output pair (W/L 4160 a side), a
+4 I_exp output tail and 900 kOhm interstage loads.
 gain2 has two 0.625 uA input tails from one 0.5 uA reference, a 4 I_exp output tail, and drives the 640 kOhm loads
-of rajvga_load. DC sinks (gain1) and sources (gain2) of the tail's size take the output pairs' bias out of the
-loads, so the output common mode stays put over the span. rajvga_tmux passes the outputs through transmission
+of rajvga_load. DC sinks (gain1, stacks of three weak-inversion devices) and sources (gain2) of the tail's size take the
+output pairs' bias out of the loads, so the output common mode stays put over the span. rajvga_tmux passes the outputs through transmission
 gates in normal mode. With tm high it opens them and routes a cascoded 1:1 copy of I_exp to tpad. A small loop
 holds the copy's drain at the I_exp master's drain.
 
@@ -220,9 +221,11 @@ full-span step of vc moves it by (k - 1) times that, 3.21 mV at most (dc_step_mc
 ### Supply rejection
 
 From 1 V on vdd, the differential output referred to the input is -62.8 dB or lower from 100 Hz to 10 kHz at the
-top of the span, worst of 10 samples at tt (supply_rej_mc; -70.2 dB with the single servo;
-the cause of the 7 dB loss was not analysed). 10 mV of ripple at 100 Hz or 10 kHz moves the gain by at most
-0.048 dB pp at the top of the span over the five corners (gain_vdd_sens). Over the rest of the span it moves more:
+top of the span, worst of 10 samples at tt (supply_rej_mc; -62.8 to -73.7 dB over the samples, against -70.2 dB
+worst with the single servo). The cause of the loss was not analysed; the draw follows the device list, so the 10
+samples of this design are not the same parts as before. 10 mV of ripple at 100 Hz or 10 kHz moves the gain by at most
+0.048 dB pp at the top of the span over the five corners (gain_vdd_sens), but by 0.095 and 0.066 dB at the
+crossings ss_hot and ff_lowv_hot (crossings table below). Over the rest of the span it moves more:
 0.117 dB pp at the bottom and 0.069 dB at the middle at tt (`signoff sim signoff/rajvga.toml vdd_ripple --corner tt
 --samples 0 --at vcpoint=-0.2,0`). `signoff/pending` lists it, and the note on supply rejection gives the cause and
 six attempts.
@@ -309,9 +312,8 @@ ff_cold (ff, 1.98 V, 0 C), sf_cold (sf, 1.62 V, 0 C) and fs_hot_rlow (fs, 1.62 V
 final circuit, with the extracted core and the other blocks from their schematics, the table comes from
 `signoff sim benches/crossings/crossings.toml conv_law gain_law thd noise testpad --corner
 ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 0`, the same command for thd_low, lf_droop, servo_atten,
-servo_headroom, gain1_diodes, thd_low_tone and power, and dc_span, dc_step with 10 samples (below). The rows marked
-"previous design" (mirror_pm, pad_pm, rail_monotonic, the powerup rows, gain_cm and gain_vdd_sens) come from the
-design before the servos were split and gain1's diodes and sinks changed, and were not rerun.
+servo_headroom, gain1_diodes, thd_low_tone and power, the same command for mirror_loop, pad_loop, gain_rail,
+powerup, gain_cm and vdd_ripple, and dc_span, dc_step with 10 samples (below).
 
 | figure | ss_hot | ff_lowv_hot | ff_cold | sf_cold | fs_hot_rlow |
 |---|---|---|---|---|---|
@@ -333,13 +335,13 @@ design before the servos were split and gain1's diodes and sinks changed, and we
 | servo_atten (dB) | 56.9 | 58.7 | 63.7 | 55.0 | 55.1 |
 | servo headroom, drain-end of each stack (mV) | 71.6 | 61.9 | 74.3 | 31.2 (missed) | 28.0 (missed) |
 | gain1's diodes, least VSD (U_T) | 12.7 | 6.9 | 14.8 | 24.0 | 4.39 |
-| mirror_pm (deg), previous design | 68.3 | 66.5 | 65.9 | 66.1 | 63.8 |
-| pad_pm (deg), previous design | 72.5 | 72.8 | 72.5 | 75.7 | 73.5 |
-| rail_monotonic (dB), previous design | 4e-07 | 2e-07 | 7e-07 | 0.0086 | 2e-07 |
-| powerup_normal (mV), previous design | 0.0074 | 0.014 | 0.0011 | 0.00083 | 0.067 |
-| powerup_test (mV), previous design | 0.0059 | 0.013 | 0.00045 | 0.00031 | 0.070 |
-| gain_cm (dB), previous design | 0.21 | 0.11 | 0.25 | 0.25 | 0.10 |
-| gain_vdd_sens (dB), previous design | 0.073 (missed) | 0.057 (missed) | 0.047 | 0.023 | 0.050 |
+| mirror_pm (deg) | 68.3 | 66.5 | 65.9 | 66.1 | 63.8 |
+| pad_pm (deg) | 72.5 | 72.8 | 72.5 | 75.7 | 73.5 |
+| rail_monotonic (dB) | 4e-07 | 2e-07 | 3e-07 | 0.0085 | 2e-07 |
+| powerup_normal (mV) | 0.074 | 0.085 | 0.090 | 0.091 | 0.067 |
+| powerup_test (mV) | 0.0059 | 0.013 | 0.00046 | 0.00031 | 0.070 |
+| gain_cm (dB) | 0.15 | 0.11 | 0.18 | 0.22 | 0.083 |
+| gain_vdd_sens (dB) | 0.095 (missed) | 0.066 (missed) | 0.047 | 0.028 | 0.047 |
 
 The servos keep their loop gain at every crossing, and at fs_hot_rlow, where the old servo had none, the output DC
 under mismatch now moves by 0.112 mV over the span. `signoff/pending` lists the THD at 100 Hz at ss_hot, servo2's
@@ -349,15 +351,15 @@ headroom at sf_cold and fs_hot_rlow, and the gain's sensitivity to vdd.
 
 Each mismatch figure was also run once with 10 fixed-seed samples at the corner where its nominal figure was
 worst, and the DC path at the crossing where the old servo had lost its loop gain. These runs are outside CI, with
-the extracted core and the other blocks from their schematics. The thd and pad_err lines come from the design
-before the servos were split and were not rerun.
+the extracted core and the other blocks from their schematics, on the final circuit.
 
 | figure | corner | command | worst of 10 | limit |
 |---|---|---|---|---|
-| thd (dB) | ss_hot | `signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10` (previous design) | -52.4 (sample 9) | -40 |
+| thd (dB) | ss_hot | `signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10` | -50.6 (sample 4) | -40 |
 | gain_lin (dB) | ss_cold_rlow | the row gain_lin_rlow_mc of `signoff run signoff/rajvga.toml` | 1.22 (sample 6), missed | 1.2 |
-| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow,sf_cold --samples 10` (previous design) | 0.54 (sample 10) | 3 |
-| pad_err (%) | sf_cold | the same run | 0.59 (sample 10) | 3 |
+| gain_range (dB) | ff_hot_rhigh | a review deck outside the project's benches (the 1 kHz gain at the top less the bottom of the span; design review R36) | 19.09 (sample 4), 5 of 10 under the limit, missed | 20 |
+| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow,sf_cold --samples 10` | 0.67 (sample 9) | 3 |
+| pad_err (%) | sf_cold | the same run | 0.85 (sample 9) | 3 |
 | dc_span (mV) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml dc_span --corner fs_hot_rlow --samples 10` | 0.112 (sample 6) | 5 |
 | dc_step (mV) | ss_cold_rlow | `signoff sim benches/crossings/crossings.toml dc_step --corner ss_cold_rlow,fs_hot_rlow --samples 10` | 3.52 | 5 |
 | dc_step (mV) | fs_hot_rlow | the same run | 3.91 (sample 4) | 5 |

@@ -132,8 +132,8 @@ gm. An AGC loop only needs the gain to rise with vc, so it takes up both.
 ![Gain against vc at the five corners](plots/gain_corners.png)
 
 The plot comes from `make plots`, which runs `signoff sim signoff/rajvga.toml gain_law --corner C --samples 0` at
-the five corners, then `doc/plots/plot_chain.py`; it was drawn on the design before the servos were split and was
-not redrawn.
+the five corners, then `doc/plots/plot_chain.py`, on the final circuit (extracted core, the other blocks from
+their schematics).
 
 ### Gain over the whole control rail
 
@@ -154,25 +154,26 @@ The row rail_monotonic holds the gain's largest fall as vc rises over the rail a
 
 The largest differential output with THD at or under -40 dB, at 1 kHz, is this. It comes from transistors, from
 `signoff sim signoff/rajvga.toml thd_level --corner C --at vcpoint=-0.2,0,0.2 --samples 0`, which sweeps the
-output from 50 mVpp to 2 Vpp (the tt runs by `make plots`).
+output from 50 mVpp to 2 Vpp (the tt runs by `make plots`), on the final circuit.
 
 | corner | bottom (Vpp) | middle (Vpp) | top (Vpp) |
 |---|---|---|---|
-| tt | 0.44 | 1.08 | 1.38 |
-| ss_cold | 0.49 | 0.92 | 1.03 |
-| ff_hot | 0.32 | 0.96 | 1.67 |
-| ss_cold_rlow | 0.27 | 0.87 | 1.42 |
-| ff_hot_rhigh | 0.49 | 1.04 | 1.22 |
+| tt | 0.39 | 1.01 | 1.30 |
+| ss_cold | 0.43 | 0.84 | 0.95 |
+| ff_hot | 0.32 | 0.94 | 1.56 |
+| ss_cold_rlow | 0.24 | 0.80 | 1.34 |
+| ff_hot_rhigh | 0.51 | 1.00 | 1.12 |
 
 The clean level falls toward the bottom of the span because the cells' tails are smallest there. It stays above
-the AGC's regulated 200 mVpp at every corner, by 0.07 Vpp at the least (ss_cold_rlow, bottom of the span).
+the AGC's regulated 200 mVpp at every corner, by 0.04 Vpp at the least (ss_cold_rlow, bottom of the span).
 
 ## THD
 
-At the top of the span and 200 mVpp out, THD is -69.4 dB or better over the five corners (thd row). At the bottom
-and middle of the span it is -46.2 and -67.7 dB or better (thd_bottom and thd_middle, worst at ss_cold_rlow). At
-the crossings it is -59.3 dB or better at the top (ss_hot), and -52.4 dB in the worst of 10 mismatch samples there
-(`signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10`).
+At the top of the span and 200 mVpp out, THD is -80.8 dB or better over the five corners (thd row, `signoff run
+signoff/rajvga.toml`). At the bottom and middle of the span it is -43.7 and -70.3 dB or better (thd_bottom and
+thd_middle, worst at ss_cold_rlow). At the crossings it is -54.6 dB or better at the top (ss_hot), and -50.6 dB in
+the worst of 10 mismatch samples there (`signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples
+10`).
 
 ![THD against output level at tt](plots/thd_level.png)
 
@@ -184,13 +185,13 @@ The plot comes from `make plots`, which runs thd_level at tt (`--at vcpoint=-0.2
 The input-referred noise at the top of the span, from 100 Hz to 10 kHz by .noise, is 19.2 uVrms at tt, 19.6 at
 ss_cold, 19.1 at ff_hot, 15.2 at ss_cold_rlow and 24.5 at ff_hot_rhigh (noise row, `signoff run
 signoff/rajvga.toml`). Spot densities from `signoff sim signoff/rajvga.toml noise_density --corner C --samples 0`
-on the design before the servos were split (not rerun) are these.
+on the final circuit (by `make plots`) are these.
 
 | corner | 100 Hz (nV/rtHz) | 1 kHz (nV/rtHz) | 10 kHz (nV/rtHz) | 100 Hz to 10 kHz (uVrms) |
 |---|---|---|---|---|
-| tt | 256.4 | 178.6 | 168.4 | 17.17 |
-| ss_cold | 268.8 | 183.0 | 171.0 | 17.50 |
-| ff_hot_rhigh | 311.3 | 227.8 | 216.8 | 22.01 |
+| tt | 296.8 | 201.1 | 187.1 | 19.17 |
+| ss_cold | 315.3 | 206.2 | 189.9 | 19.54 |
+| ff_hot_rhigh | 360.6 | 255.3 | 240.7 | 24.52 |
 
 gain1 sets most of it. The model gives gain1 176.8 nV/rtHz white with a flicker corner at 158 Hz, and
 gain2 468.5 nV/rtHz with its corner at 167 Hz, referred to its own input (`make model-noise`, tt).
@@ -323,8 +324,8 @@ span.
 The model is valid between the control limits (vc - vcref from -0.232 to +0.29 V at tt), where it is within
 0.14 dB of the transistors over the whole rail record. Beyond the limits the transistor gain flattens and the
 model's does not, and the rail record marks those points invalid. Its THD and clean-level law is valid up to the
-clean level. It holds only the input pairs' law, so at tt it gives 0.37, 1.11 and 2.31 Vpp at the bottom, middle
-and top, against 0.44, 1.08 and 1.38 Vpp from transistors, and misses whatever else limits the swing at the top
+clean level. It holds only the input pairs' law, so at tt it gives 0.35, 1.03 and 2.12 Vpp at the bottom, middle
+and top, against 0.39, 1.01 and 1.30 Vpp from transistors (thd_level at tt, by `make plots`), and misses whatever else limits the swing at the top
 (`make model-clean`; its DC transfers of the cells are taken with their servos' sense inputs tied together, so that the
 servos do not take the DC away). Its noise at the top of the span is 19.18 uVrms against 19.17 uVrms from the
 chain's .noise at tt (`make model-noise`). The model leaves out the DC servos, whose high-pass lies below 6 Hz,
@@ -346,20 +347,23 @@ from `doc/plots/core_layout.py`.
 - The servos' start-up after a supply ramp takes up to 232 ms under mismatch, against the 200 ms that
   servo_startup_mc asks, and gain_lin under mismatch at ss_cold_rlow reaches 1.22 dB (gain_lin_rlow_mc, 1.2 dB).
 - servo2 keeps only 28 to 31 mV above VDSAT at two crossings (fs_hot_rlow and sf_cold).
+- Under mismatch the gain range at ff_hot_rhigh falls to 19.09 dB, and 5 of 10 samples lie under 20 dB (a review
+  deck; design review R36). The rows hold the range at the nominal corners only.
+- After the supply has been off for 100 ms, the output DC swings by up to 17.4 mV at the top of the span and is
+  back within 5 mV after 75 to 90 ms (a review deck, 5 samples at tt; design review R37); the gain is back within
+  0.5 dB in 0.85 ms.
 - A 50 Hz tone at the top of the span gives -52.1 to -55.6 dB of THD at 200 mVpp out over five corners, the
   servos' second harmonic (design review R34), and the bottom of the span at 400 mVpp out reaches -39.8 dB at tt.
-- 10 mV of supply ripple moves the gain by more than 0.05 dB below the top of the span (0.114 dB at the bottom at
-  tt on the previous design) and at the top at two crossings.
+- 10 mV of supply ripple moves the gain by more than 0.05 dB below the top of the span (0.117 dB at the bottom at
+  tt) and at the top at two crossings (0.095 dB at ss_hot, 0.066 dB at ff_lowv_hot).
 - The converter's aim of 5% and 11.5 dB at every corner is missed by a little (5.27% and 11.18 dB), inside the
   specification's limits.
 - The output common mode reaches 1.01 V at ff_hot, 10 mV above the input range that the rows run.
-- Bandwidth, input impedance, CMRR, slew rate and ESD were not simulated. The output was only run into 1 pF a
-  side. Recovery from overload and the saturation survey of the
-  review were not rerun on this design.
+- Input impedance, CMRR, slew rate and ESD were not simulated. The bandwidth comes from a review deck only: -3 dB
+  at 33 to 55 kHz over the ten corners, and the gain at 10 kHz within 0.17 to 0.36 dB of 1 kHz (design review S5).
+  The output was only run into 1 pF a side. Recovery from overload was run by review decks at tt only (S4, S5),
+  and the saturation survey of the earlier review was not rerun on this design.
 - The model does not cover the gain beyond the control limits, distortion above the clean level, or the DC
-  servos' high-pass below 6 Hz. The noise densities above and the plots come from the design before the servos
-  were split and were not rerun; of the model's records, the rail and noise records were rerun on this design (`make model-rail
-  model-noise`), and the clean-level record was not: `make model-clean` ran out of its 30 minutes on a loaded
-  machine, so its 0.37, 1.11 and 2.31 Vpp are those of the previous design.
+  servos' high-pass below 6 Hz.
 
-`signoff/pending` lists the second to the sixth of these with their reasons.
+`signoff/pending` lists the second to the eighth of these with their reasons.
