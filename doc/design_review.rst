@@ -325,7 +325,7 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - Servo loops at a lower gain (corners 1.3 to 1.6 Hz at the bottom of the span and 3.9 to 5.7 Hz at the top,
        24 pF integrators), servo1's sense wells on vdd. What remained was second harmonic from the sense stages'
        pA mirrors, which act as log-domain filters on the tone's current swing.
-     - ``signoff run signoff/rajvga.toml``: thd_100 -56.4 dB (ss_cold_rlow) to -60.3 dB, -58.2 dB at tt (against
+     - ``signoff run signoff/rajvga.toml``: thd_100 -56.3 dB (ss_cold_rlow) to -60.2 dB, -58.1 dB at tt (against
        -55 dB; the -60 dB aim is missed); at 400 mVpp -54.5 dB at tt and -52.9 dB at ss_cold_rlow; lf_droop
        0.16 dB or less; noise 24.5 uVrms at ff_hot_rhigh.
    * - R32

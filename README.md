@@ -171,8 +171,8 @@ at ss_cold_rlow.
 | dc_step_aim, stretch, worst of 10 (mV) | at most 2 | 3.21 |  |  |  |  | missed |
 | dc_ramp_mc, project's own, worst of 10 (mV) | at most 2 | 1.79 |  |  |  |  | met |
 | servo_atten, project's own (dB) | at least 20 | 60.3 | 58.1 | 59.1 | 57.0 | 62.3 | met |
-| thd_100, project's own (dB) | at most -55 | -58.2 | -59.0 | -57.7 | -56.4 | -60.3 | met |
-| thd_100_aim, stretch (dB) | at most -60 | -58.2 | -59.0 | -57.7 | -56.4 | -60.3 | missed but at ff_hot_rhigh |
+| thd_100, project's own (dB) | at most -55 | -58.1 | -59.1 | -57.6 | -56.3 | -60.2 | met |
+| thd_100_aim, stretch (dB) | at most -60 | -58.1 | -59.1 | -57.6 | -56.3 | -60.2 | missed but at ff_hot_rhigh |
 
 mirror_copy is the I_exp master against S_AB - S_CD, worst of I_C = 1.0 uA over +-0.20 V and 0.6 uA over
 +-0.12 V. rail_monotonic is the largest fall of the gain as vc rises from 0 V to vdd at both values of I_C.
@@ -398,9 +398,10 @@ The production test program is `python3 -m testprog FILE --ic 1.0`, and the guid
 describes it. The datasheet is `doc/datasheet.md`.
 
 `make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores,
-`.ci/run` on a clean clone with an empty HOME took 9.1 min of wall time: `signoff run signoff/rajvga.toml` 8.9 min
-(6.7 min for the rows, 2.2 min for the two faults), `signoff run signoff/rajvga_core.toml` under 1 min, and the
-232 tests 4 s. The figures of that run are the same, to the printed digit, as those of the README's tables.
+`.ci/run` on a clean clone with an empty HOME took 29 min of wall time: `signoff run signoff/rajvga.toml` 28 min
+(21.6 min for the rows, 7.2 min for the three faults), `signoff run signoff/rajvga_core.toml` under 1 min, and the
+247 tests 7 s. Its verdict is SIGNOFF OPEN, with servo_startup_mc and gain_lin_rlow_mc in `signoff/pending`. The
+figures of that run are those of the results table above to the printed digit.
 
 ## Layout of the project
 

@@ -110,7 +110,7 @@ The project holds its own rows beside them, from the same run.
 | dc_step_mc | output DC step after a full-span vc step in 1 us, up and down, quiet input, worst of 10 samples | at most 5 mV | 3.21 mV | tt |
 | dc_ramp_mc | the same over a 20 ms ramp | at most 2 mV | 1.79 mV | tt |
 | servo_atten | gain at 1 kHz over the gain at 0.01 Hz, bottom of the span | at least 20 dB | 57.0 dB | ss_cold_rlow |
-| thd_100 | THD at 100 Hz, 200 mVpp out, top of the span | at most -55 dB | -56.4 dB | ss_cold_rlow |
+| thd_100 | THD at 100 Hz, 200 mVpp out, top of the span | at most -55 dB | -56.3 dB | ss_cold_rlow |
 
 ## Gain
 
@@ -245,7 +245,7 @@ the top over the five corners, with up to 0.88 dB of peaking near 10 Hz. From `s
 - The output DC is -1.15 to +0.79 mV over the samples. Referred to the input by the gain at tt, the untrimmed
   offset is at most 0.60 mV at the bottom of the span and 0.04 mV at the top.
 - The gain at 100 Hz stays within 0.16 dB of the gain at 1 kHz at the bottom, middle and top of the span
-  (lf_droop), and a 100 Hz tone at 200 mVpp keeps its THD at -56.4 dB or lower at the top (thd_100; -54.5 dB at
+  (lf_droop), and a 100 Hz tone at 200 mVpp keeps its THD at -56.3 dB or lower at the top (thd_100; -54.5 dB at
   tt for 400 mVpp).
 - After a 10 us supply ramp the output DC is within 5 mV of its final value within 124 to 232 ms over the samples
   (servo_startup_mc), which misses its 200 ms; `signoff/pending` lists it.

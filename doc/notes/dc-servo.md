@@ -52,7 +52,7 @@ mismatch samples at tt where a row has samples, the five corners otherwise:
 | dc_ramp_mc, the same over a 20 ms ramp | 0.17 to 1.79 mV (sample 4) | 2 mV |
 | dc_span_mc, settled output DC over the span | 0.077 mV or less | 5 mV |
 | servo_atten, gain at 1 kHz over the gain at 0.01 Hz, bottom of the span | 57.0 dB (ss_cold_rlow) to 62.3 dB | at least 20 dB |
-| thd_100, 200 mVpp out at 100 Hz, top of the span | -56.4 dB (ss_cold_rlow) to -60.3 dB; -58.2 dB at tt | -55 dB, aim -60 dB |
+| thd_100, 200 mVpp out at 100 Hz, top of the span | -56.3 dB (ss_cold_rlow) to -60.2 dB; -58.1 dB at tt | -55 dB, aim -60 dB |
 | lf_droop, gain at 100 Hz against 1 kHz | 0.16 dB or less | 0.5 dB |
 | servo_startup_mc, output DC within 5 mV after a 10 us supply ramp | 124 to 232 ms, missed | 200 ms |
 
@@ -105,7 +105,7 @@ at tt on a copy of the cells:
 | one string a side in servo1 | 0.55 to 4.8 | 0.08 to 2.54 | HD2 at 100 Hz -50.9 dB at tt | no |
 | wells on vdd, 32 pF | 0.65 to 4.3 | 0.33 to 1.20 | HD2 -59.5 dB at tt; start-up over 400 ms | no |
 | servo2 tapped at a quarter, 12 pF | 1.0 to 6.0 | 0.23 to 3.50 | THD at 100 Hz -61.2 dB at tt; start-up 170 to 317 ms | no |
-| 24 pF, start-up capacitors (the cells as built) | 1.13 to 3.21 | 0.17 to 1.79 | THD at 100 Hz -56.4 dB worst; start-up 124 to 232 ms | yes |
+| 24 pF, start-up capacitors (the cells as built) | 1.13 to 3.21 | 0.17 to 1.79 | THD at 100 Hz -56.4 dB worst (-56.3 dB on the shortened bench); start-up 124 to 232 ms | yes |
 
 The start-up misses its row. The sense stages run at 65 pA with about 10 pF on their mirror nodes, so after power-up
 md needs tens of ms to reach its level, and the integrator runs off meanwhile; each replica's vr also settles only
