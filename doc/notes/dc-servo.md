@@ -133,16 +133,16 @@ gain; `signoff/pending` lists the row.
 servo2 keeps 28 mV over VDSAT at fs_hot_rlow (its corrector tails, W=2.5 L=20 at 25 nA, whose VDSAT is 109 mV
 there) and 31 mV at sf_cold (its sense pair at the top of the span). At 1.62 V the replica's drop is the tails' VSD,
 and it comes out of the sense pair's VDS, so the two trade against each other; with low resistors the drop also
-shrinks. Each attempt was judged by `signoff sim benches/crossings/crossings.toml servo_headroom` at the ten corners,
-then by dc_step (10 samples at tt), servo_startup (10 samples at tt) and thd_low_tone and servo_atten at the five
-corners, all on a copy of the cells:
+shrinks. Each attempt ran on a copy of the cells, with `signoff sim benches/crossings/crossings.toml servo_headroom`
+at the ten corners, dc_step and servo_startup (10 samples at tt), and thd_low_tone and servo_atten at the five
+corners, as far as its row shows; an attempt was dropped at its first miss, and what was not run says so:
 
-| attempt | servo2's least margin, ten corners | dc_step_mc, dc_ramp_mc (mV) | other | kept |
+| attempt | servo2's least margin | dc_step_mc, dc_ramp_mc (mV) | other | kept |
 |---|---|---|---|---|
-| sense strings 33 x W=1.5 L=20 (eleven times the density, the same area), drop 0.21 V | 15 mV, sense pair at sf_cold | not run | tails 62 mV at fs_hot_rlow | no |
-| the same strings, drop 0.17 V, tails W=20 L=20 from a 25 nA diode at an eighth of the density | 59.7 mV | 4.91, 2.45 (sample 5) | thd_100 -57.9 dB worst | no: the ramp |
-| strings 33 x W=3 (1,980 um2 a side), drop 0.15 V, the wide tails | 65.8 mV | 4.60, 2.26 (sample 5) | thd_100 -58.0 dB, servo_atten 57.3 dB | no: the ramp |
-| and both mirrors 12 x W=8.5 L=20 (2,040 um2 a side) | 53.8 mV | 3.55, 1.64 | start-up 332 to 400 ms; lf_droop 0.17 dB | no: the start-up |
+| sense strings 33 x W=1.5 L=20 (eleven times the density, the same area), drop 0.21 V | 15 mV, sense pair at sf_cold (run at sf_cold, fs_hot_rlow and tt only) | not run | tails 62 mV at fs_hot_rlow | no |
+| the same strings, drop 0.17 V, tails W=20 L=20 from a 25 nA diode at an eighth of the density | 59.7 mV, ten corners | 4.91, 2.45 (sample 5) | thd_100 -57.9 dB worst; start-up not run | no: the ramp |
+| strings 33 x W=3 (1,980 um2 a side), drop 0.15 V, the wide tails | 65.8 mV, ten corners | 4.60, 2.26 (sample 5) | thd_100 -58.0 dB, servo_atten 57.3 dB; start-up not run | no: the ramp |
+| and both mirrors 12 x W=8.5 L=20 (2,040 um2 a side) | 53.8 mV, ten corners | 3.55, 1.64 | start-up 332 to 400 ms; lf_droop 0.17 dB | no: the start-up |
 | servo2's mirror alone at 2,040 um2, start-up capacitor 8 pF, then 16 pF | not run | 4.94, 2.46 and 4.91, 2.44 (sample 5) | start-up 387 to 400 ms, both | no |
 
 The wide tails and the denser strings give the headroom, but every cell that changes servo2's device list also
