@@ -120,27 +120,60 @@ XRN outn cm vss sky130_fd_pr__res_high_po w=0.35 l=900
 * device: a stack's mismatch moves its current by a fixed fraction at any I_exp, as every other offset of the cell
 * does, so a correction at the diode nodes holds at every gain. With 30 kOhm of degeneration that fraction fell
 * by half over the span. Three in series keep the sinks' output resistance, and so the gain at the top.
-XKM1 cm cm km_1 vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 1/20 of a side's sinks
+XKM1 km_t cm km_1 vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 1/20 of a side's sinks
 XKM2 km_1 cm km_2 vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XKM3 km_2 cm vss vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
-XKP1 outp cm kp_1a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ three stacks a side, 2,000 um2 for matching and flicker
+XKP1 kp_t cm kp_1a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ three stacks a side, 2,000 um2 for matching and flicker
 XKP2 kp_1a cm kp_1b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKP3 kp_1b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XKP4 outp cm kp_2a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP4 kp_t cm kp_2a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKP5 kp_2a cm kp_2b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKP6 kp_2b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XKP7 outp cm kp_3a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKP7 kp_t cm kp_3a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKP8 kp_3a cm kp_3b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKP9 kp_3b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XKN1 outn cm kn_1a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN1 kn_t cm kn_1a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKN2 kn_1a cm kn_1b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKN3 kn_1b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XKN4 outn cm kn_2a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN4 kn_t cm kn_2a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKN5 kn_2a cm kn_2b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKN6 kn_2b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
-XKN7 outn cm kn_3a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XKN7 kn_t cm kn_3a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKN8 kn_3a cm kn_3b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKN9 kn_3b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+
+* top cascodes
+XKMT cm cm km_t vss sky130_fd_pr__nfet_01v8_lvt W=75 L=0.35 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XKPT1 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT2 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT3 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT4 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT5 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT6 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT7 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT8 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT9 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT10 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT11 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT12 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT13 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT14 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT15 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT1 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT2 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT3 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT4 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT5 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT6 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT7 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT8 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT9 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT10 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT11 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT12 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT13 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT14 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKNT15 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * estimated wire
 Cw_tail tail vss 5f
@@ -153,4 +186,7 @@ Cw_com com vss 5f
 Cw_op op vss 5f
 Cw_on on vss 5f
 Cw_cm cm vss 5f
+Cw_km_t km_t vss 5f
+Cw_kp_t kp_t vss 5f
+Cw_kn_t kn_t vss 5f
 .ends rajvga_gain1
