@@ -119,7 +119,7 @@ XRN outn cm vss sky130_fd_pr__res_high_po w=0.35 l=900
 * and the loads carry signal only. Each sink is a stack of three weak-inversion devices rather than a degenerated
 * device: a stack's mismatch moves its current by a fixed fraction at any I_exp, as every other offset of the cell
 * does, so a correction at the diode nodes holds at every gain. With 30 kOhm of degeneration that fraction fell
-* by half over the span. Three in series keep the sinks' output resistance, and so the gain at the top.
+* by half over the span.
 XKM1 km_t cm km_1 vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ 1/20 of a side's sinks
 XKM2 km_1 cm km_2 vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XKM3 km_2 cm vss vss sky130_fd_pr__nfet_01v8_lvt W=22.5 L=1.5 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
@@ -142,9 +142,13 @@ XKN7 kn_t cm kn_3a vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=4
 XKN8 kn_3a cm kn_3b vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 XKN9 kn_3b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
-* top cascodes
-XKMT cm cm km_t vss sky130_fd_pr__nfet_01v8_lvt W=75 L=0.35 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XKPT1 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* sink cascodes, gates on cm
+* A wide short lvt device over each side's stacks, 43 times their W/L, holds the stacks' drains about 2.5 U_T
+* up, so the stacks saturate and the sink's output resistance is multiplied by the cascode's gain. The plain
+* stacks shunted the 900 kOhm loads with 6.4 MOhm at the top of the span at ff_hot_rhigh and took 0.9 dB off the
+* chain's range. The master carries the same cascode so that the 20:1 copy holds.
+XKMT cm cm km_t vss sky130_fd_pr__nfet_01v8_lvt W=75 L=0.35 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 1/20 of a side's cascode
+XKPT1 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ fifteen units a side; wider adds interstage capacitance, which costs 10 kHz gain
 XKPT2 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XKPT3 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 XKPT4 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58

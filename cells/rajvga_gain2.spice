@@ -57,8 +57,10 @@ XBN3 bn_2 vbn bn_3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145
 XBN4 bn_3 vbn ds vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail master, I_exp/3
+* The copy's cascode holds its VSD near the I_exp master's. At 1.5 V of VSD against the master's 0.4 V the copy
+* ratio fell 2.5% from the bottom to the top of the span, which took 0.2 dB off the range.
 XE ec vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XEC ex iref2 ec vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEC ex iref2 ec vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the sources' cascode density, so both copies sit at one VSD
 XK ex ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, VDSAT near 0.1 V
 
 * output tail, 4 I_exp
@@ -91,7 +93,9 @@ XCN4 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=2
 XCN5 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCN6 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* source cascodes
+* source cascodes, gates on the reference
+* lvt on the reference's gate line leaves the sources about 0.35 V of VSD. Uncascoded, the sources shunted the
+* 640 kOhm loads with 15 MOhm at the top of the span and took 0.25 dB off the range.
 XSCP outp iref2 scp vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XSCN outn iref2 scn vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
