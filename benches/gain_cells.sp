@@ -78,14 +78,16 @@ while k < 2
   let exs2[k] = v(xgain2.ex)
   let cms1[k] = v(xgain1.cm)
 
-  * output resistance of gain1's sink stacks, three a side
+  * output resistance of gain1's sinks, three stacks under fifteen cascode units a side
   let r3 = 1 / @m.xgain1.xkp3.msky130_fd_pr__nfet_01v8_lvt[gds]
   let r2 = 1 / @m.xgain1.xkp2.msky130_fd_pr__nfet_01v8_lvt[gds]
   let r1 = 1 / @m.xgain1.xkp1.msky130_fd_pr__nfet_01v8_lvt[gds]
   let gt2 = @m.xgain1.xkp2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xgain1.xkp2.msky130_fd_pr__nfet_01v8_lvt[gmbs]
   let gt1 = @m.xgain1.xkp1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xgain1.xkp1.msky130_fd_pr__nfet_01v8_lvt[gmbs]
   let rlow = r2 + r3 * (1 + gt2 * r2)
-  let sinks1[k] = (r1 + rlow * (1 + gt1 * r1)) / 3
+  let rt = 1 / (15 * @m.xgain1.xkpt1.msky130_fd_pr__nfet_01v8_lvt[gds])
+  let gtt = 15 * (@m.xgain1.xkpt1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xgain1.xkpt1.msky130_fd_pr__nfet_01v8_lvt[gmbs])
+  let sinks1[k] = rt + (r1 + rlow * (1 + gt1 * r1)) / 3 * (1 + gtt * rt)
 
   * output resistance of gain1's cascoded pair, a side
   let rc = 1 / @m.xgain1.xcp.msky130_fd_pr__pfet_01v8[gds]

@@ -148,3 +148,33 @@ project:
 
 The output pair does not move it, so the bend comes from the diodes' and the sinks' share of the law; the row stays
 in `signoff/pending` with its best figure.
+
+## Loss of range in the cells
+
+Twice the converter's span less the chain's range was 2.07 dB at ff_hot_rhigh and 2.35 dB at tt, the same in every
+mismatch sample, so it came off the range under mismatch at the corner where the window is narrowest. The design
+bench gain_cells reads I_exp, each cell's 1 kHz gain and gm/ID at both ends of the span, and splits each cell's
+loss into its tail copy, its output pair's gm/ID and its load (`signoff sim signoff/rajvga.toml gain_cells
+--corner ff_hot_rhigh`, extracted core, the other blocks from their schematics).
+
+| loss at ff_hot_rhigh (dB) | before | now |
+|---|---|---|
+| gain1, load | 1.01 | 0.38 |
+| gain1, output pair's gm/ID | 0.26 | 0.26 |
+| gain2, tail copy | 0.27 | 0.12 |
+| gain2, output pair's gm/ID | 0.21 | 0.20 |
+| gain2, load | 0.29 | 0.03 |
+| chain | 2.07 | 1.02 |
+
+gain1's plain sink stacks shunted the 900 kOhm loads with about 6.4 MOhm at the top of the span. A wide, short lvt
+cascode over each side's stacks, with its gate on the loads' centre tap, now holds the stacks' drains about
+2.5 U_T up, and the master stack carries the same cascode so that the 20:1 copy holds. gain2's tail master ran at
+0.4 V of VSD against 1.5 V at its copy, and the copy ratio fell by 2.5% from the bottom to the top of the span. Its
+cascode now takes its gate from the reference line, as the output sources' cascodes do, so both sit at one VSD.
+gain2's uncascoded sources shunted the 640 kOhm loads with about 15 MOhm. At tt the chain's loss went from 2.35 to
+1.39 dB. gain1's cascoded sinks still fall from 62.8 to 22.7 MOhm a side over the span and its cascoded output pair
+from 367 to 92 MOhm, which together leave about 0.3 dB of its load loss. The output pairs' gm/ID falls as I_exp rises towards moderate inversion, which a wider pair would cut at
+the cost of interstage capacitance and 10 kHz gain; it was not tried.
+
+The range under mismatch (gain_range_mc, 10 samples) then holds 20.13 dB at ff_hot_rhigh, its worst corner, and the
+gain at 10 kHz stays within 0.44 dB of the gain at 1 kHz at every corner (audio_band, worst at ss_cold).
