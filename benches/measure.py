@@ -591,18 +591,22 @@ COMMANDS = {"conv": run_conv, "gain": run_gain, "loop": run_loop, "thd": run_thd
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in COMMANDS:
-        print(f"usage: measure.py {'|'.join(COMMANDS)}", file=sys.stderr)
+    commands = argv[1:]
+    if not commands or any(command not in COMMANDS for command in commands) or len(set(commands)) != len(commands):
+        print(f"usage: measure.py {'|'.join(COMMANDS)} [more commands on the same run]", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    try:
-        COMMANDS[argv[1]](folder)
-    except (MeasureError, FitError, SpectrumError) as error:
-        print(f"measure.py: {error}", file=sys.stderr)
-        return 1
+
+    # one run's table, measured once for each command in turn
+    for command in commands:
+        try:
+            COMMANDS[command](folder)
+        except (MeasureError, FitError, SpectrumError) as error:
+            print(f"measure.py {command}: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

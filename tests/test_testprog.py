@@ -14,6 +14,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, CASES)
 
 import make_cases  # noqa: E402
+import measure  # noqa: E402
 from figures import run_measure  # noqa: E402
 from testprog.__main__ import main  # noqa: E402
 from testprog.program import DataError, Line, analyse, load_limits, step_plan  # noqa: E402
@@ -320,3 +321,40 @@ def test_post_fails_on_a_missing_or_garbled_table(tmp_path, monkeypatch, capsys)
     (tmp_path / "pad.txt").write_text("\n".join(lines) + "\n")
     status, figures, error = run_post(tmp_path, monkeypatch, capsys)
     assert status == 1 and figures == {} and "not a number" in error
+
+
+# pad and testprog on the one run of the testpad bench
+
+def run_both(folder, monkeypatch, capsys):
+    capsys.readouterr()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = measure.main(["measure.py", "pad", "testprog"])
+    output = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    print(f"pad testprog post: exit {status}, {sorted(figures) or output.err.strip()}")
+    return status, {name: float(value) for name, value in figures.items()}, output.err
+
+
+def test_pad_and_testprog_read_one_table(tmp_path, monkeypatch, capsys):
+    x = step_plan(1.0)
+    pad_table(tmp_path, {0.0: np.full(21, 1.01), 0.5: 1.02 * np.exp(0.1 * x), 1.0: np.full(21, 0.97)})
+    status, figures, _ = run_both(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["pad_err_0mv_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["pad_err_1000mv_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["testprog_slope_diff_pct"] == pytest.approx(100 * 0.1 / 3.8, rel=1e-3)
+    assert figures["testprog_intercept_diff_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_pair_fails_when_the_program_refuses_the_sweep(tmp_path, monkeypatch, capsys):
+    pad_table(tmp_path, {0.0: np.ones(21), 0.5: -np.ones(21), 1.0: np.ones(21)})
+    status, _, error = run_both(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "testprog: test program refuses" in error
+
+
+def test_repeated_or_unknown_command_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "pad", "pad"]) == 2
+    assert measure.main(["measure.py", "pad", "nothing"]) == 2
+    assert measure.main(["measure.py"]) == 2
