@@ -262,8 +262,10 @@ def deck_text(name, **values):
     values = {"root": ROOT, "vcref": "{vcref}", **values}
     for key, value in values.items():
         body = body.replace("{" + key + "}", str(value))
+    # Every operating point of these blocks ends in gmin stepping, so direct Newton is cut short and skipped
+    # before it. The points converge to the same tolerances.
     return (f"* rajvga model block {name}\n.include {header}\n.include {netlist}\n"
-            f".include {ROOT}/benches/pins.spice\n" + body + ".end\n")
+            f".include {ROOT}/benches/pins.spice\n.options itl2=10 noopiter\n" + body + ".end\n")
 
 
 def simulate(name, folder, **values):
