@@ -22,6 +22,10 @@ XRinp cm inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 Vvc vc_s 0 {vcref}
 
+* Every operating point before an AC run ends in gmin stepping, so direct Newton is skipped before it. The
+* points converge to the same tolerances.
+.options itl2=10 noopiter
+
 .control
 set wr_singlescale
 let xs = vector(3) * 0.2 - 0.2
