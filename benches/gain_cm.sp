@@ -14,6 +14,10 @@ Vvc vc_s 0 {vcref}
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+* Every operating point ends in gmin stepping, so direct Newton is skipped before it. The points converge
+* to the same tolerances.
+.options itl2=10 noopiter
+
 .control
 let vref = @vvcref[dc]
 let cmtest = @vincm[dc]
