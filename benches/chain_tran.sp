@@ -14,6 +14,8 @@ Vvc vc_s 0 PWL(0 {vcref-0.2} 3m {vcref-0.2} 3.01m {vcref} 6m {vcref} 6.01m {vcre
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
 tran 2u 9m
 let out = v(outp) - v(outn)

@@ -17,6 +17,8 @@ Vscd scd 0 {vdd - 0.57}
 
 Xcore vdd 0 ina inb ivc sab scd rajvga_core
 
+.options klu
+
 .control
 set wr_singlescale
 

@@ -12,7 +12,7 @@ X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
 * Every operating point ends in gmin stepping, so direct Newton is skipped before it. The points converge
 * to the same tolerances.
-.options itl2=10 noopiter
+.options itl2=10 noopiter klu
 
 .control
 let vref = @vvcref[dc]

@@ -13,8 +13,10 @@ Vvc vc_s 0 PWL(0 {vcref-0.2} 5m {vcref-0.2} 5.001m {vcref+0.2} 85m {vcref+0.2} 8
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
-tran 10u 325m 0 20u
+tran 10u 325m 0 50u
 let out = v(outp) - v(outn)
 
 * largest distance of the output from its value at each move's start, until the next move

@@ -16,6 +16,8 @@ Vvc vc_s 0 PWL(0 {vcref-0.2} 5m {vcref-0.2} 5.001m {vcref+0.2} 85m {vcref+0.2} 8
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
 * Half the sum of the two signs cancels the tone and keeps the output's DC and even part.
 alterparam polarity = 1

@@ -14,6 +14,8 @@ X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 Btemp temp_c 0 V = temper
 Rtemp temp_c 0 1meg
 
+.options klu
+
 .control
 let vref = @vvcref[dc]
 let points = vector(3) * 0.2 - 0.2

@@ -12,6 +12,8 @@ Vvc vc_s 0 {vcref}
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
 let xs = vector(3) * 0.2 - 0.2
 let gains = vector(3)

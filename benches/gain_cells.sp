@@ -22,6 +22,8 @@ XRinp inp_s inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn inn_s inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 Vvc vc_s 0 {vcref}
 
+.options klu
+
 .control
 let vref = @vvcref[dc]
 let xs = vector(2) * 0.4 - 0.2

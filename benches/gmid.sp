@@ -11,6 +11,8 @@ XN dn gn 0 0 sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16
 XL dl gn 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XP dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+.options klu
+
 .control
 * sweep VGS, PMOS mirrored so both sweeps rise
 dc vgn 0 1.2 2m

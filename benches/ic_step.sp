@@ -21,6 +21,8 @@ Xservo1 vdd 0 mid_p mid_n isv1 ofs1_p ofs1_n rajvga_servo1
 Xservo2 vdd 0 senp senn isv2 ofs2_p ofs2_n rajvga_servo2
 Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
+.options klu
+
 .control
 tran 0.2u 4m
 let iexp = i(vprobe_exp)

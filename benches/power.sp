@@ -10,6 +10,8 @@ Vvc vc_s 0 {vcref+0.2}
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
 * Vdd also feeds the ibias and ic pin sources, so its current is the whole draw
 tran 10u 2m

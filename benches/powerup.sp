@@ -43,6 +43,7 @@ Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
 * Trapezoidal integration rings in the master gates' charge currents, 0.1 uA on the probe, so Gear is used.
 .option method=gear
+.options klu
 
 .control
 let supply = @vdd[dc]

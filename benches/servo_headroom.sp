@@ -13,6 +13,8 @@ X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 * the corner's temperature as a voltage, for U_T; it touches no node of the IP
 Btemp temperature 0 V = temper
 
+.options klu
+
 .control
 * every MOS device of each servo by type, as drawn in its cell
 set pmos1 = ( xpr1 xpr2 xpr3 xpr4 xpr5 xpn xpb1 xpb2 xpb3 xpb4 xps xpt xsp1 xsp2 xsp3 xsp4 xsp5 xsn1 xsn2 xsn3 xsn4 xsn5 xpq )

@@ -32,6 +32,7 @@ XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
 .option method=gear
+.options klu
 
 .control
 save outp outn

@@ -21,6 +21,8 @@ XRvi vdd ivi 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRr1 iref1 0 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRr2 vdd iref2 0 sky130_fd_pr__res_high_po w=0.35 l=200
 
+.options klu
+
 .control
 set wr_singlescale
 save all @m.xcore.xau1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xau1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -29,6 +29,8 @@ XRinp cm inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
 Vvc vc_s 0 {vcref}
 
+.options klu
+
 .control
 let vref = @vvcref[dc]
 let ends = vector(2) * 0.4 - 0.2

@@ -10,6 +10,8 @@ Vvc vc_s 0 {vcref}
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
 let vref = @vvcref[dc]
 alter vdd acmag = 1

@@ -12,6 +12,8 @@ Vvc vc_s 0 {vcref+0.2}
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
 * differential gain, 100 Hz to 10 kHz
 ac dec 10 100 10k

@@ -25,7 +25,7 @@ Vvc vc_s 0 {vcref}
 
 * Every point of the sweep ends in gmin stepping, so direct Newton is cut short and skipped before it. The
 * points converge to the same tolerances.
-.options itl2=10 noopiter
+.options itl2=10 noopiter klu
 
 .control
 set wr_singlescale

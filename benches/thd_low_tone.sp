@@ -14,6 +14,8 @@ Vvc vc_s 0 {vcref+0.2}
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
 set wr_singlescale
 

@@ -23,6 +23,8 @@ Vvc vc_s 0 PWL(0 {vcref-0.2} 100u {vcref-0.2} 101u {vcref+0.2} 600u {vcref+0.2} 
 
 X1 vdd 0 inp inn outp outn vc vcref ibias ic tm tpad rajvga
 
+.options klu
+
 .control
 set wr_singlescale
 let runs = 0

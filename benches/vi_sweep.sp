@@ -22,6 +22,8 @@ XRr1 iref1 0 0 sky130_fd_pr__res_high_po w=0.35 l=200
 XRr2 vdd iref2 0 sky130_fd_pr__res_high_po w=0.35 l=200
 Vvc vc_s 0 {vcref}
 
+.options klu
+
 .control
 save i(vprobe_ii) i(vprobe_vdd) v(ia) v(vc) v(vcref)
 save @m.xvi.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xvi.xmp1.msky130_fd_pr__pfet_01v8[vdsat]

@@ -1,6 +1,7 @@
 """Block simulations for the model."""
 
 import os
+import re
 import subprocess
 
 import numpy as np
@@ -263,9 +264,10 @@ def deck_text(name, **values):
     for key, value in values.items():
         body = body.replace("{" + key + "}", str(value))
     # Every operating point of these blocks ends in gmin stepping, so direct Newton is cut short and skipped
-    # before it. The points converge to the same tolerances.
+    # before it. The points converge to the same tolerances. ngspice runs .noise only with its default solver.
+    solver = "" if re.search(r"^noise ", body, re.M) else " klu"
     return (f"* rajvga model block {name}\n.include {header}\n.include {netlist}\n"
-            f".include {ROOT}/benches/pins.spice\n.options itl2=10 noopiter\n" + body + ".end\n")
+            f".include {ROOT}/benches/pins.spice\n.options itl2=10 noopiter{solver}\n" + body + ".end\n")
 
 
 def simulate(name, folder, **values):
