@@ -147,37 +147,39 @@ XKN9 kn_3b cm vss vss sky130_fd_pr__nfet_01v8_lvt W=150 L=1.5 nf=1 ad=43.5 as=43
 * up, so the stacks saturate and the sink's output resistance is multiplied by the cascode's gain. The plain
 * stacks shunted the 900 kOhm loads with 6.4 MOhm at the top of the span at ff_hot_rhigh and took 0.9 dB off the
 * chain's range. The master carries the same cascode so that the 20:1 copy holds.
+* The units are drawn as fingers that share each drain, so each carries half a drain stripe: their junctions
+* load the interstage, where they cost 0.05 dB at 10 kHz.
 XKMT cm cm km_t vss sky130_fd_pr__nfet_01v8_lvt W=75 L=0.35 nf=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 1/20 of a side's cascode
-XKPT1 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ fifteen units a side; wider adds interstage capacitance, which costs 10 kHz gain
-XKPT2 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT3 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT4 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT5 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT6 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT7 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT8 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT9 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT10 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT11 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT12 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT13 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT14 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKPT15 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT1 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT2 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT3 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT4 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT5 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT6 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT7 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT8 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT9 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT10 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT11 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT12 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT13 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT14 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-XKNT15 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XKPT1 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58 $ fifteen units a side; wider adds interstage capacitance, which costs 10 kHz gain
+XKPT2 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT3 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT4 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT5 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT6 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT7 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT8 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT9 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT10 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT11 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT12 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT13 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT14 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKPT15 outp cm kp_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT1 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT2 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT3 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT4 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT5 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT6 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT7 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT8 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT9 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT10 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT11 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT12 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT13 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT14 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
+XKNT15 outn cm kn_t vss sky130_fd_pr__nfet_01v8_lvt W=100 L=0.35 nf=1 ad=14.5 as=29 pd=100.29 ps=200.58
 
 * estimated wire
 Cw_tail tail vss 5f
