@@ -10,11 +10,9 @@ Xexpmir vdd 0 sab scd iexp dexp vgexp vgexp vgcd vgcd rajvga_expmir
 Vprobe_exp iexp sab 0
 Vprobe_sab sab sab_core 0
 Vprobe_scd scd scd_core 0
-Xgain1 vdd 0 inp inn mid_p mid_n vgexp iref1 ofs1_p ofs1_n rajvga_gain1
-Xgain2 vdd 0 mid_p mid_n outp_i outn_i vgexp iref2 ofs2_p ofs2_n rajvga_gain2
+* The gain cells and their servos draw no DC current from vgexp and leave I_exp as it is, so this DC bench
+* leaves them out, which runs it six times faster. The load holds the test mux's inputs.
 Xload vdd 0 outp_i outn_i senp senn rajvga_load
-Xservo1 vdd 0 mid_p mid_n isv1 ofs1_p ofs1_n rajvga_servo1
-Xservo2 vdd 0 senp senn isv2 ofs2_p ofs2_n rajvga_servo2
 Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
 * quiet input at its common mode, 1 kOhm a side

@@ -1,4 +1,5 @@
-"""The benches that open a loop or add probes wire the leaves exactly as rajvga.spice does."""
+"""The benches that open a loop or add probes wire the leaves as rajvga.spice does; the converter's DC benches
+leave out the gain chain."""
 
 import os
 import re
@@ -10,6 +11,9 @@ LEAVES = {"rajvga_bias", "rajvga_vi", "rajvga_core", "rajvga_expmir", "rajvga_ga
           "rajvga_load", "rajvga_tmux", "rajvga_servo1", "rajvga_servo2"}
 PROBED_BENCHES = ["conv_law.sp", "mirror_loop.sp", "testpad.sp", "ic_step.sp", "pad_loop.sp", "powerup.sp",
                   "supply_budget.sp"]
+# DC benches of the converter leave out the leaves that draw no DC current from vgexp
+CHAIN = {"xgain1", "xgain2", "xservo1", "xservo2"}
+LEFT_OUT = {"conv_law.sp": CHAIN, "testpad.sp": CHAIN}
 
 
 def logical_lines(path):
@@ -64,23 +68,44 @@ def partition(instances, probes, aliases):
     return {frozenset(group) for group in groups.values()}
 
 
-def top_wiring():
+def top_wiring(left_out=frozenset()):
     lines = logical_lines(os.path.join(ROOT, "rajvga.spice"))
     instances, probes = leaf_pins(lines)
+    instances = {name: value for name, value in instances.items() if name not in left_out}
     return instances, partition(instances, probes, {})
+
+
+def check_bench(path, left_out):
+    top_instances, top_groups = top_wiring(left_out)
+    instances, probes = leaf_pins(logical_lines(path))
+    assert {name: cell for name, (cell, _) in instances.items()} == \
+        {name: cell for name, (cell, _) in top_instances.items()}
+    for name, (cell, nets) in instances.items():
+        assert len(nets) == len(top_instances[name][1]), f"{path}: {name} has another pin count"
+    # the bench ground is the top cell's vss
+    assert partition(instances, probes, {"vss": "0"}) == top_groups
 
 
 @pytest.mark.parametrize("bench", PROBED_BENCHES)
 def test_bench_wires_leaves_as_top(bench):
     print(f"comparing {bench} with rajvga.spice")
-    top_instances, top_groups = top_wiring()
-    instances, probes = leaf_pins(logical_lines(os.path.join(ROOT, "benches", bench)))
-    assert {name: cell for name, (cell, _) in instances.items()} == \
-        {name: cell for name, (cell, _) in top_instances.items()}
-    for name, (cell, nets) in instances.items():
-        assert len(nets) == len(top_instances[name][1]), f"{bench}: {name} has another pin count"
-    # the bench ground is the top cell's vss
-    assert partition(instances, probes, {"vss": "0"}) == top_groups
+    check_bench(os.path.join(ROOT, "benches", bench), LEFT_OUT.get(bench, frozenset()))
+
+
+def test_leaf_left_out_elsewhere_is_caught(tmp_path):
+    text = open(os.path.join(ROOT, "benches", "mirror_loop.sp")).read()
+    lines = [line for line in text.split("\n") if not line.startswith("Xservo1 ")]
+    assert len(lines) < len(text.split("\n"))
+    path = tmp_path / "short.sp"
+    path.write_text("\n".join(lines))
+    with pytest.raises(AssertionError):
+        check_bench(str(path), frozenset())
+
+
+def test_leaf_left_in_where_left_out_is_caught():
+    print("comparing mirror_loop.sp with the converter benches' leaves")
+    with pytest.raises(AssertionError):
+        check_bench(os.path.join(ROOT, "benches", "mirror_loop.sp"), CHAIN)
 
 
 def test_swapped_pins_are_caught(tmp_path):
