@@ -39,7 +39,7 @@ while k < 2
   alter @vinn[sin] = [ $&offset $&amplitude 100 ]
 
   * twenty periods, the last five kept; the loops settle within about four time constants at the top
-  tran 10u 200m 150m 10u
+  tran 20u 200m 150m 20u
   linearize v(outp) v(outn)
   let out = v(outp) - v(outn)
   if k = 0

@@ -32,7 +32,7 @@ alter @vinn[sin] = [ 0 $&amplitude 1k ]
 
 * 10 mV at 100 Hz on vdd, two ripple periods after 10 ms
 alter @vdd[sin] = [ $rail_v 10m 100 ]
-tran 2u 30m 10m
+tran 4u 30m 10m
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
 wrdata ripple_100.txt out
