@@ -80,18 +80,20 @@ XT12 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58
 * output sources, 2 I_exp a side
 * Each source feeds its side's share of the tail, so the loads carry signal only and the output common mode
 * stays at the load's divider whatever the gain.
-XCP1 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP2 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP3 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP4 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP5 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP6 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCN1 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCN2 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCN3 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCN4 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCN5 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCN6 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W=9.8 sets them on the measured tail: at W=10 they ran 3% over it once both were cascoded, which lifted the
+* output common mode by 40 mV at the top of the span and took servo2's sense pair to 9 mV of headroom at sf_cold.
+XCP1 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCP2 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCP3 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCP4 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCP5 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCP6 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCN1 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCN2 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCN3 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCN4 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCN5 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XCN6 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
 
 * source cascodes, gates on the reference
 * lvt on the reference's gate line leaves the sources about 0.35 V of VSD. Uncascoded, the sources shunted the

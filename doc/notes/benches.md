@@ -13,3 +13,10 @@
   each of both signs. At 1 kHz the servo's slow answer to the tone's start left a near-DC term of about 2% of the
   amplitude, a 0.2 dB ripple that the settling judge took for a gain still moving.
 - `sgn` is a function in ngspice's B-source expressions, so a parameter of that name is not substituted.
+- Every DC point and operating point of the whole chip failed 50 to 150 direct Newton iterations before dynamic
+  gmin stepping converged it. The DC-heavy decks set `.options itl2=10 noopiter`, which goes to gmin stepping
+  sooner, and their figures came out equal to the printed digit.
+- Every deck but the two .noise decks solves with KLU (`.options klu`), which takes about a third off each run.
+  ngspice refuses .noise with KLU ("Noise simulation is not (yet) supported with 'option KLU'").
+- conv_law and testpad leave out the gain cells and their servos: at DC those draw nothing from vgexp and leave
+  I_exp as it is, and without their pA servo nodes the sweeps run six times faster with equal figures.

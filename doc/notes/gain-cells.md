@@ -178,3 +178,11 @@ the cost of interstage capacitance and 10 kHz gain; it was not tried.
 
 The range under mismatch (gain_range_mc, 10 samples) then holds 20.13 dB at ff_hot_rhigh, its worst corner, and the
 gain at 10 kHz stays within 0.44 dB of the gain at 1 kHz at every corner (audio_band, worst at ss_cold).
+
+With both the tail master and the output sources cascoded, gain2's sources ran 3% over the tail at the top of the
+span (1.521 against 1.475 uA a side at tt, from an operating point of the chain), against 1.3% before. The
+excess flows in the loads, so the output common mode rose by about 40 mV at the top, to 0.975 V at tt, and
+servo2's sense pair, which sits on the loads' taps, kept only 8.8 mV above VDSAT at sf_cold (31.2 mV before, from
+`signoff sim benches/crossings/crossings.toml servo_headroom --corner sf_cold --samples 0`). The sources are now
+W=9.8 units, which gives 0.903 to 0.930 V of common mode over the span at tt and 36.4 mV of headroom at sf_cold,
+with the range under mismatch at ff_hot_rhigh unchanged (20.13 dB).
