@@ -80,20 +80,21 @@ XT12 com ex vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58
 * output sources, 2 I_exp a side
 * Each source feeds its side's share of the tail, so the loads carry signal only and the output common mode
 * stays at the load's divider whatever the gain.
-* W=9.8 sets them on the measured tail: at W=10 they ran 3% over it once both were cascoded, which lifted the
-* output common mode by 40 mV at the top of the span and took servo2's sense pair to 9 mV of headroom at sf_cold.
-XCP1 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCP2 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCP3 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCP4 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCP5 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCP6 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCN1 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCN2 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCN3 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCN4 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCN5 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
-XCN6 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.8 L=10 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
+* W=9.9 trims them against the cascoded tail. At W=10 they ran 3% over it and lifted the output common mode by
+* 40 mV at the top of the span, which left servo2's sense pair 9 mV of headroom at sf_cold; at W=9.8 the output
+* stage compressed at ss_hot (THD at 100 Hz -51 dB).
+XCP1 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCP2 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCP3 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCP4 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCP5 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCP6 scp vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCN1 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCN2 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCN3 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCN4 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCN5 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+XCN6 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
 
 * source cascodes, gates on the reference
 * lvt on the reference's gate line leaves the sources about 0.35 V of VSD. Uncascoded, the sources shunted the

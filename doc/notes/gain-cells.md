@@ -182,7 +182,17 @@ gain at 10 kHz stays within 0.44 dB of the gain at 1 kHz at every corner (audio_
 With both the tail master and the output sources cascoded, gain2's sources ran 3% over the tail at the top of the
 span (1.521 against 1.475 uA a side at tt, from an operating point of the chain), against 1.3% before. The
 excess flows in the loads, so the output common mode rose by about 40 mV at the top, to 0.975 V at tt, and
-servo2's sense pair, which sits on the loads' taps, kept only 8.8 mV above VDSAT at sf_cold (31.2 mV before, from
-`signoff sim benches/crossings/crossings.toml servo_headroom --corner sf_cold --samples 0`). The sources are now
-W=9.8 units, which gives 0.903 to 0.930 V of common mode over the span at tt and 36.4 mV of headroom at sf_cold,
-with the range under mismatch at ff_hot_rhigh unchanged (20.13 dB).
+servo2's sense pair, which sits on the loads' taps, kept only 8.8 mV above VDSAT at sf_cold. A lower common mode
+gives the sense pair room but takes it from gain2's output stage at ss_hot, so the sources' width trades the two
+crossings against each other. Each was run with `signoff sim benches/crossings/crossings.toml servo_headroom thd
+thd_low_tone --corner sf_cold,ss_hot --samples 0`:
+
+| sources | servo2's headroom at sf_cold (mV) | THD at 1 kHz, ss_hot (dB) | THD at 100 Hz, ss_hot (dB) | kept |
+|---|---|---|---|---|
+| before the cascodes, W=10 | 31.2 | -54.6 | -53.6 | no |
+| W=10 | 8.8 | -65.6 | -59.8 | no |
+| W=9.9 | 22.3 | -57.3 | -55.5 | yes |
+| W=9.8 | 36.4 | -51.9 | -51.2 | no |
+
+W=9.9 keeps the THD at 100 Hz within the -55 dB of thd_100 at every crossing, and the range under mismatch at
+ff_hot_rhigh is unchanged (20.13 dB).
