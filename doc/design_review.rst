@@ -8,9 +8,10 @@ datasheet's runs added R22 and R23. A review of the signed-off design, by the sp
 who had no part in the design, added R24 to R29 and the cases found sound in S2. A review of the lean design added
 R30 to R33 and the cases found sound in S3, and a review of the per-cell servos by a reviewer who had no part in
 them added R34, R35 and S4. A second such review of the same design, driving it as the AGC does, added R36 to
-R39 and S5. The runs of R1 to R12 are
+R39 and S5. A review of the range under mismatch, the audio band and the CI's time added R40, R44 and R45, and a third
+review that drove the new cells as the AGC does added R46, R47 and S6. The runs of R1 to R12 are
 those of the first cut. Where a later row changed the design, it says so, and the current figures are in the rows
-R24 to R39, in S2 to S5 and in the README. Each row gives the failing case, its severity, the fix, and
+R24 to R47, in S2 to S6 and in the README. Each row gives the failing case, its severity, the fix, and
 the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
 schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``signoff run signoff/rajvga.toml``.
 
@@ -389,8 +390,8 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
        sample, +0.85 dB at the top), where I_exp is a small difference of two sums, so an additive error in I_exp
        narrows the range; the cause was inferred, not traced.
      - high: the 20 dB range is the headline figure, and no row holds it under mismatch
-     - Not fixed here. The internal bias that makes every current track res_high_po, as the control
-       transconductor's Gm does, is the planned lever; listed in ``signoff/pending``.
+     - The gain cells' loss of range cut by 1 dB, and a row that holds 20 dB in every sample at the five CI
+       corners (R40); the internal bias that makes every current track res_high_po is the lever for the aim.
      - A review deck outside the project's benches (the 1 kHz gain at the top and the bottom of the span, 10
        samples at ff_hot_rhigh and at tt, schematic blocks with the extracted core).
    * - R37
@@ -430,3 +431,82 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - Review decks outside the project's benches, tt nominal unless stated; not run: the tone steps under
        mismatch at the crossings, overload and sleep at other corners, and the range under mismatch at corners
        other than ff_hot_rhigh and tt.
+   * - R40
+     - The range under mismatch: 19.09 to 21.42 dB over 10 fixed-seed samples at ff_hot_rhigh (five under 20 dB,
+       nominal 20.29 dB), 21.03 to 24.09 dB at ss_cold and 22.28 to 25.24 dB at tt. All of the spread is in
+       I_exp(top)/I_exp(bottom): at the bottom I_exp is about 180 nA, the difference of two sums near 3.3 uA, and
+       the gain cells took a fixed 2.07 dB off twice the converter's span in every sample. Traced at ff_hot_rhigh by
+       keeping one block's mismatch at a time: the core 0.59 dB sigma, the S_CD copy 0.33, rajvga_bias (I_A and
+       I_B) 0.26, rajvga_vi 0.08.
+     - high: the 20 dB range is the headline figure, and no row held it under mismatch
+     - The cells' loss cut from 2.07 to 1.02 dB at ff_hot_rhigh (2.35 to 1.39 dB at tt): cascodes over gain1's
+       sink stacks, a cascoded tail master and cascoded sources in gain2 (note on the Gilbert cells). Four
+       converter attempts (G at 1.2 uA, the I_C mirror at four times the area, and both) halved the core's share
+       but moved the worst sample by -0.03 to +0.14 dB, and were not kept (note on the converter law). The aim of
+       21 dB at every sample is missed at ff_hot_rhigh, 20.13 dB; ``signoff/pending`` lists it. The cells' new
+       devices moved every later device's mismatch draw, and on the new draw dc_step_mc and dc_ramp_mc miss (the
+       earlier cells on the same draw miss them too), listed in ``signoff/pending`` (note on the DC servos).
+     - gain_range_mc on gain_band, 10 samples at the five CI corners: 20.13 to 22.47 dB at ff_hot_rhigh (mean
+       21.17, sigma 0.67), worst 21.85 dB at ss_cold, 23.24 at tt. Outside CI, ``signoff sim
+       benches/crossings/crossings.toml gain_band --corner ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow
+       --samples 10``: 21.50 dB worst, at ss_hot. The trace is a deck outside the project's benches on the run
+       folders of ``signoff sim signoff/rajvga.toml gain_band --corner ff_hot_rhigh --samples 10``.
+   * - R44
+     - The chain's bandwidth fell to 33 to 55 kHz with gain1's 900 kOhm interstage, and the cascodes of R40 added
+       their junctions there: the gain at 10 kHz sat 0.44 dB under 1 kHz at ss_cold and 0.50 dB in the worst of 10
+       samples at the ss_hot crossing. About 0.39 dB of it is the interstage pole, which servo1's sense pair (about
+       3 pF a side) and gain2's input pair set with the loads.
+     - thin margin for drawing
+     - The sink cascodes drawn as fingers that share each drain, which took 0.05 dB off. A smaller sense pair
+       would cost the output DC step (R40's finding on the draw).
+     - audio_band on gain_band (10 kHz against 1 kHz at the bottom, middle and top of the span, five CI
+       corners): 0.39 dB worst, at ss_cold; 0.455 dB worst of 10 samples at the ss_hot crossing (the run of R40).
+   * - R45
+     - A clean-clone ``.ci/run`` took 39 min of wall time and about 12,000 s of CPU on 8 cores; on a 2-core machine
+       it would run past 100 of its 120 minutes. Every DC point and operating point failed 50 to 150 direct Newton
+       iterations before gmin stepping converged it, the sparse solver ran every deck, conv_law and testpad carried
+       the whole gain chain and its servos through their DC sweeps, testpad and testprog ran one deck twice, and
+       rdeg_doubled reran the model bench at five corners.
+     - high: breaks delivery on a smaller machine
+     - Direct Newton cut short and skipped before gmin stepping in the DC decks; KLU in every deck but the .noise
+       ones; conv_law and testpad without the gain cells and servos, which draw no DC current from vgexp; one
+       testpad run serves pad_err and the test program; rdeg_doubled caught by conv_span on conv_law; longer
+       largest steps where the figure does not move (thd_low_tone, vdd_ripple at 100 Hz, dc_step). No row,
+       corner or sample count was dropped, and every bench's figures were compared before and after at two
+       corners.
+     - CI_FIGURES
+   * - R46
+     - At the bottom of the span and 400 mVpp out, gain1's new sink cascodes leave saturation on the signal's
+       peaks at the hot crossings: 46 mV of VDS at least at ff_lowv_hot (vdsat 48 mV, 4 U_T 118 mV), 83 mV at
+       fs_hot_rlow and 91 mV at ss_hot, from 148 mV at the operating point. The cascode and the stacks share the
+       interstage common mode, about 0.23 V there, with the swing. THD at 1 kHz is -38.7 dB against -40.1 dB
+       with the earlier cells, and -37.8 against -39.6 dB at 10 kHz. At the middle and top of the span the
+       cascodes keep 133 mV or more.
+     - thin margin: outside the 200 mVpp that the rows bind, and it deepens the 400 mVpp item of R35 and R38
+     - Not fixed here. The room under the interstage common mode is the limit: a narrower cascode takes VDS
+       from the stacks, and a higher common mode costs gain2's input tails at ss_cold. Listed in
+       ``signoff/pending``.
+     - The third review, a headroom deck and a 400 mVpp THD deck outside the project's benches (nominal,
+       schematic blocks with the extracted core), at tt, ss_cold, ss_cold_rlow and the crossings but ff_cold.
+   * - R47
+     - gain2's new source cascodes, gates on the reference line, keep 186 to 207 mV of VSD at the bottom of the
+       span at fs_hot_rlow and 98 mV at least under a 400 mVpp tone (vdsat 67 mV, 4 U_T 118 mV), while the
+       sources below them keep 532 to 614 mV.
+     - thin margin
+     - Not fixed here. A regular-VT cascode on the same gate line takes its VSD from the sources (39 mV left at
+       the top of the span at ff_lowv_hot, tried on a copy); a gate bias of its own is the fix. Listed in
+       ``signoff/pending``.
+     - The same headroom deck of the third review.
+   * - S6
+     - Found sound by the third review, driving the part as the AGC does on the cells of R40: after every full
+       or part-span step of vc with a tone playing, the gain is within 0.1 dB in the first full 1 ms window,
+       with at most 0.005 dB of overshoot and no reversal; the output DC moves by 0.61 mV on a full-span step
+       against 0.49 mV with the earlier cells, as the wider range predicts; after vdd drops to 0 V for 100 ms,
+       the output DC peaks at -15.8 mV and is within 5 mV after 84 ms, inside R37's spread; 10 kHz within
+       0.354 dB of 1 kHz at ff_lowv_hot at the bottom of the span; gain2's tail master and its cascode keep 381
+       mV or more.
+     - none
+     - None needed.
+     - Review decks outside the project's benches, nominal, at tt unless stated; not run: ramps of vc, the 1 ms
+       supply drop and the start-up, THD from 50 Hz to 10 kHz at 200 and 400 mVpp over the span, headroom at
+       ff_cold, and any of these under mismatch.

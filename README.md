@@ -2,7 +2,7 @@
 
 rajvga is a dB-linear variable-gain amplifier for the automatic gain control of a hearing-instrument chip on
 SKY130. It gives more than 20 dB of gain range, linear in decibels, on a 1.62 to 1.98 V rail between 0 and 70 C,
-and draws 61.1 uW at 1.8 V and at most 69.5 uW anywhere on the rail (the top of the span, where it draws most).
+and draws 60.9 uW at 1.8 V and at most 69.3 uW anywhere on the rail (the top of the span, where it draws most).
 Every block is transistors from the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, with
 res_high_po resistors and cap_mim_m3_1 capacitors.
 
@@ -51,8 +51,9 @@ linear input range of about I_ref R_S. gain1 has a 2.4 uA input tail copied 1:6 
 diodes (W/L 500 a side, L = 2, at 4.4 U_T of VSD or more at the ten corners) and output pair (W/L 4160 a side), a
 4 I_exp output tail and 900 kOhm interstage loads.
 gain2 has two 0.625 uA input tails from one 0.5 uA reference, a 4 I_exp output tail, and drives the 640 kOhm loads
-of rajvga_load. DC sinks (gain1, stacks of three weak-inversion devices) and sources (gain2) of the tail's size take the
-output pairs' bias out of the loads, so the output common mode stays put over the span. rajvga_tmux passes the outputs through transmission
+of rajvga_load. DC sinks (gain1, stacks of three weak-inversion devices under a wide lvt cascode) and cascoded
+sources (gain2) of the tail's size take the output pairs' bias out of the loads, so the output common mode stays put
+over the span, and their cascodes keep them from shunting the loads as I_exp rises. rajvga_tmux passes the outputs through transmission
 gates in normal mode. With tm high it opens them and routes a cascoded 1:1 copy of I_exp to tpad. A small loop
 holds the copy's drain at the I_exp master's drain.
 
@@ -127,52 +128,55 @@ at ss_cold_rlow.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: chain_tran range (dB) | at least 20 | 23.8 | 22.6 | 25.4 | 27.6 | 20.3 | met |
+| function_tt, function: chain_tran range (dB) | at least 20 | 24.7 | 23.4 | 26.4 | 28.4 | 21.3 | met |
 | conv_span, extracted core (dB) | at least 11 | 13.1 | 12.6 | 13.8 | 15.1 | 11.2 | met |
 | conv_err, extracted core (%) | at most 6 | 4.29 | 3.84 | 4.57 | 5.27 | 3.21 | met |
-| gain_range (dB) | at least 20 | 23.8 | 22.6 | 25.4 | 27.6 | 20.3 | met |
-| gain_lin (dB) | at most 1.2 | 0.85 | 0.77 | 0.91 | 1.07 | 0.64 | met |
-| power (uW), tt only | at most 90 | 61.1 |  |  |  |  | met |
-| noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 19.2 | 19.6 | 19.1 | 15.2 | 24.5 | met |
-| thd (dB) | at most -40 | -83.3 | -85.1 | -80.8 | -81.8 | -83.6 | met |
+| gain_range (dB) | at least 20 | 24.8 | 23.4 | 26.4 | 28.4 | 21.3 | met |
+| gain_lin (dB) | at most 1.2 | 0.81 | 0.74 | 0.86 | 1.03 | 0.60 | met |
+| power (uW), tt only | at most 90 | 60.9 |  |  |  |  | met |
+| noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 18.9 | 19.2 | 18.8 | 15.0 | 24.1 | met |
+| thd (dB) | at most -40 | -82.5 | -83.6 | -80.0 | -81.1 | -82.2 | met |
 | pad_err (%) | at most 3 | 0.047 | 0.024 | 0.071 | 0.025 | 0.068 | met |
 | mirror_pm (deg) | at least 60 | 66.0 | 67.9 | 63.9 | 63.4 | 68.4 | met |
 | pad_pm (deg) | at least 60 | 72.6 | 73.5 | 72.2 | 73.3 | 72.5 | met |
 | conv_err_mc, worst of 10 (%) | at most 6 | 4.92 |  |  |  |  | met |
-| gain_lin_mc, worst of 10 (dB) | at most 1.2 | 0.98 |  |  |  |  | met |
-| thd_mc, worst of 10 (dB) | at most -40 | -71.0 |  |  |  |  | met |
-| pad_err_mc, worst of 10 (%) | at most 3 | 0.76 |  |  |  |  | met |
-| gain_range_24, stretch (dB) | at least 24 | 23.8 | 22.6 | 25.4 | 27.6 | 20.3 | missed at ss_cold and ff_hot_rhigh (and tt, 23.78) |
-| thd_50, stretch (dB) | at most -50 | -83.3 | -85.1 | -80.8 | -81.8 | -83.6 | met |
-| model_err, model against transistors (dB) | at most 0.5 | 0.037 | 0.014 | 0.035 | 0.033 | 0.022 | met |
-| model_range, model (dB) | at least 20 | 23.8 | 22.6 | 25.4 | 27.7 | 20.3 | met |
+| gain_lin_mc, worst of 10 (dB) | at most 1.2 | 0.94 |  |  |  |  | met |
+| thd_mc, worst of 10 (dB) | at most -40 | -73.3 |  |  |  |  | met |
+| pad_err_mc, worst of 10 (%) | at most 3 | 0.78 |  |  |  |  | met |
+| gain_range_24, stretch (dB) | at least 24 | 24.8 | 23.4 | 26.4 | 28.4 | 21.3 | missed at ss_cold and ff_hot_rhigh |
+| thd_50, stretch (dB) | at most -50 | -82.5 | -83.6 | -80.0 | -81.1 | -82.2 | met |
+| model_err, model against transistors (dB) | at most 0.5 | 0.035 | 0.017 | 0.032 | 0.030 | 0.020 | met |
+| model_range, model (dB) | at least 20 | 24.8 | 23.4 | 26.5 | 28.5 | 21.3 | met |
 | mirror_copy, project's own (%) | at most 2 | 0.41 | 0.33 | 0.69 | 0.40 | 0.52 | met |
 | two_ic_curve, project's own, extracted core (%) | at most 6 | 4.08 | 3.91 | 4.39 | 5.75 | 3.08 | met |
-| rail_monotonic, project's own (dB) | at most 0.05 | 1.9e-6 | 2.9e-7 | 4.0e-6 | 3.0e-7 | 2.7e-6 | met |
-| thd_bottom, project's own (dB) | at most -40 | -53.4 | -55.3 | -49.5 | -43.7 | -62.5 | met |
-| thd_middle, project's own (dB) | at most -40 | -78.1 | -78.1 | -75.3 | -70.3 | -76.2 | met |
-| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 |  |  |  | -69.3 |  | met |
-| powerup_normal, project's own (mV) | at most 1 | 0.069 | 0.071 | 0.074 | 0.041 | 0.10 | met |
-| powerup_test, project's own (mV) | at most 1 | 0.0012 | 1.6e-4 | 0.055 | 1.3e-5 | 0.013 | met |
-| testprog_slope, project's own (%) | at most 6.9 | 0.012 | 0.0066 | 0.016 | 0.0065 | 0.016 | met |
+| rail_monotonic, project's own (dB) | at most 0.05 | 1.9e-6 | 4.6e-7 | 4.1e-6 | 4.5e-7 | 2.7e-6 | met |
+| thd_bottom, project's own (dB) | at most -40 | -52.8 | -55.2 | -48.6 | -43.1 | -61.9 | met |
+| thd_middle, project's own (dB) | at most -40 | -78.0 | -79.2 | -75.7 | -70.2 | -74.6 | met |
+| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 |  |  |  | -72.2 |  | met |
+| powerup_normal, project's own (mV) | at most 1 | 0.073 | 0.075 | 0.088 | 0.044 | 0.11 | met |
+| powerup_test, project's own (mV) | at most 1 | 1.2e-3 | 1.6e-4 | 0.055 | 1.2e-5 | 0.013 | met |
+| testprog_slope, project's own (%) | at most 6.9 | 0.012 | 6.6e-3 | 0.016 | 6.5e-3 | 0.016 | met |
 | testprog_intercept, project's own (%) | at most 3.1 | 0.036 | 0.017 | 0.056 | 0.017 | 0.055 | met |
-| testprog_err, project's own (points) | at most 8.8 | 8.1e-4 | 5.2e-4 | 0.0013 | 7.6e-4 | 8.8e-4 | met |
-| power_rail, project's own (uW) | at most 90 | 61.1 | 53.3 | 69.5 | 55.5 | 67.0 | met |
+| testprog_err, project's own (points) | at most 8.8 | 8.1e-4 | 5.2e-4 | 1.3e-3 | 7.6e-4 | 8.8e-4 | met |
+| power_rail, project's own (uW) | at most 90 | 60.9 | 53.1 | 69.3 | 55.3 | 66.8 | met |
 | gain_cm, project's own, 0.55 and 1.0 V against 0.75 V (dB) | at most 1.0 | 0.16 | 0.33 | 0.088 | 0.20 | 0.12 | met |
-| thd_cm, project's own, 0.55 and 1.0 V (dB) | at most -40 | -83.0 | -84.6 | -80.6 | -81.4 | -83.4 | met |
-| supply_rej_mc, project's own, worst of 10 (dB) | at most -60 | -62.8 |  |  |  |  | met |
-| gain_vdd_sens, project's own, top of the span (dB) | at most 0.05 | 0.048 | 0.044 | 0.035 | 0.033 | 0.043 | met |
-| gain_lin_rlow_mc, project's own, worst of 10 (dB) | at most 1.2 |  |  |  | 1.22 |  | missed (sample 6), in `signoff/pending` |
-| noise_margin, project's own (uVrms) | at most 25 | 19.2 | 19.6 | 19.1 | 15.2 | 24.5 | met |
-| dc_span_mc, project's own, worst of 10 (mV) | at most 5 | 0.077 | | | | | met |
-| lf_droop, project's own (dB) | at most 0.5 | 0.13 | 0.11 | 0.16 | 0.15 | 0.12 | met |
-| servo_startup_mc, project's own, worst of 10 (ms) | at most 200 | 232 |  |  |  |  | missed (sample 5), in `signoff/pending` |
-| dc_step_mc, project's own, worst of 10 (mV) | at most 5 | 3.21 |  |  |  |  | met |
-| dc_step_aim, stretch, worst of 10 (mV) | at most 2 | 3.21 |  |  |  |  | missed |
-| dc_ramp_mc, project's own, worst of 10 (mV) | at most 2 | 1.79 |  |  |  |  | met |
-| servo_atten, project's own (dB) | at least 20 | 60.3 | 58.1 | 59.1 | 57.0 | 62.3 | met |
-| thd_100, project's own (dB) | at most -55 | -58.1 | -59.1 | -57.6 | -56.3 | -60.2 | met |
-| thd_100_aim, stretch (dB) | at most -60 | -58.1 | -59.1 | -57.6 | -56.3 | -60.2 | missed but at ff_hot_rhigh |
+| thd_cm, project's own, 0.55 and 1.0 V (dB) | at most -40 | -82.2 | -83.2 | -79.7 | -80.8 | -82.0 | met |
+| supply_rej_mc, project's own, worst of 10 (dB) | at most -60 | -62.3 |  |  |  |  | met |
+| gain_vdd_sens, project's own, top of the span (dB) | at most 0.05 | 0.044 | 0.036 | 0.032 | 0.026 | 0.041 | met |
+| gain_lin_rlow_mc, project's own, worst of 10 (dB) | at most 1.2 |  |  |  | 1.18 |  | met |
+| noise_margin, project's own (uVrms) | at most 25 | 18.9 | 19.2 | 18.8 | 15.0 | 24.1 | met |
+| dc_span_mc, project's own, worst of 10 (mV) | at most 5 | 0.075 |  |  |  |  | met |
+| lf_droop, project's own (dB) | at most 0.5 | 0.14 | 0.12 | 0.17 | 0.16 | 0.13 | met |
+| servo_startup_mc, project's own, worst of 10 (ms) | at most 200 | 205 |  |  |  |  | missed (sample 9), in `signoff/pending` |
+| dc_step_mc, project's own, worst of 10 (mV) | at most 5 | 8.97 |  |  |  |  | missed (sample 8), in `signoff/pending` |
+| dc_step_aim, stretch, worst of 10 (mV) | at most 2 | 8.97 |  |  |  |  | missed |
+| dc_ramp_mc, project's own, worst of 10 (mV) | at most 2 | 4.40 |  |  |  |  | missed (sample 8), in `signoff/pending` |
+| servo_atten, project's own (dB) | at least 20 | 60.1 | 57.4 | 58.9 | 56.7 | 62.3 | met |
+| thd_100, project's own (dB) | at most -55 | -57.8 | -58.8 | -57.2 | -56.0 | -59.8 | met |
+| thd_100_aim, stretch (dB) | at most -60 | -57.8 | -58.8 | -57.2 | -56.0 | -59.8 | missed |
+| gain_range_mc, project's own, worst of 10 (dB) | at least 20 | 23.2 | 21.9 | 25.0 | 26.7 | 20.1 | met |
+| gain_range_mc_aim, stretch, worst of 10 (dB) | at least 21 | 23.2 | 21.9 | 25.0 | 26.7 | 20.1 | missed at ff_hot_rhigh, in `signoff/pending` |
+| audio_band, project's own, 10 kHz against 1 kHz (dB) | at most 0.5 | 0.30 | 0.39 | 0.24 | 0.23 | 0.39 | met |
 
 mirror_copy is the I_exp master against S_AB - S_CD, worst of I_C = 1.0 uA over +-0.20 V and 0.6 uA over
 +-0.12 V. rail_monotonic is the largest fall of the gain as vc rises from 0 V to vdd at both values of I_C.
@@ -196,16 +200,16 @@ chain's gain at 1 kHz over its gain at 0.01 Hz at the bottom of the span, where 
 thd_100 the THD of a 100 Hz tone at 200 mVpp out at the top of the span, where they reach furthest into the band.
 
 The absolute gain moves with the resistor corner and, through the input pairs' gm, a little with temperature.
-From chain_tran in the same run, it is 5.7, 18.5 and 29.4 dB at the bottom, middle and top of the span at tt,
-6.6, 18.8 and 29.1 dB at ss_cold, 4.0, 17.6 and 29.4 dB at ff_hot, 3.2, 17.8 and 30.8 dB at ss_cold_rlow, and
-7.7, 18.6 and 28.0 dB at ff_hot_rhigh. Below 100 Hz the servos' loops peak the gain by 0.76 to 0.88 dB, near
+From chain_tran in the same run, it is 5.5, 18.7 and 30.2 dB at the bottom, middle and top of the span at tt,
+6.4, 19.0 and 29.8 dB at ss_cold, 3.8, 17.8 and 30.2 dB at ff_hot, 2.9, 17.9 and 31.3 dB at ss_cold_rlow, and
+7.6, 19.0 and 29.0 dB at ff_hot_rhigh. Below 100 Hz the servos' loops peak the gain by 0.79 to 0.90 dB, near
 10 Hz at the top of the span, before it falls (lf_droop's lf_peak_db).
 
 Three planted faults run in the same `signoff run`, each a patch applied to a copy. cancel_swapped joins squarer C's
 output to sab, and conv_span catches it at 2.03 to 2.87 dB. rdeg_doubled draws the transconductor's degeneration
-resistors twice as long, and model_range catches it at 11.25 to 16.69 dB. servo_sense_swapped crosses the sense
-inputs of gain1's servo, whose loop then runs to its limit, and servo_atten catches it at 0.84 to 1.58 dB. Each
-range is over the five corners.
+resistors twice as long, and conv_span catches it at 6.20 to 9.14 dB on the conv_law bench, which runs in a tenth of
+the model bench's time. servo_sense_swapped crosses the sense inputs of gain1's servo, whose loop then runs to its
+limit, and servo_atten catches it at 0.44 to 1.51 dB. Each range is over the five corners.
 
 `signoff run signoff/rajvga_core.toml` judges the drawn core alone: zero DRC errors, an LVS match, and the core's
 own row core_conv_err on the extracted netlist.
@@ -214,9 +218,11 @@ own row core_conv_err on the extracted netlist.
 
 The servos hold the differential output at servo2's offset, referred to the output through its tap, plus gain2's
 gain times servo1's offset at the interstage. Over the 10 samples of dc_span_mc at tt the output DC lies between
--1.15 and +0.79 mV and moves by at most 0.077 mV over the span. Referred to the input by the chain's gain at tt
-(chain_tran), the untrimmed offset is at most 0.60 mV at the bottom of the span and 0.04 mV at the top. A
-full-span step of vc moves it by (k - 1) times that, 3.21 mV at most (dc_step_mc).
+-0.68 and +1.65 mV and moves by at most 0.075 mV over the span. Referred to the input by the chain's gain at tt
+(chain_tran), the untrimmed offset is at most 0.88 mV at the bottom of the span and 0.05 mV at the top. A
+full-span step of vc moves it by (k - 1) times that, 8.97 mV at most (dc_step_mc), which misses its 5 mV: the
+gain cells' new devices moved the mismatch draw, and the earlier cells miss it on the new draw too (note on the DC
+servos).
 
 ### Supply rejection
 
@@ -318,34 +324,33 @@ powerup, gain_cm and vdd_ripple, and dc_span, dc_step with 10 samples (below).
 | figure | ss_hot | ff_lowv_hot | ff_cold | sf_cold | fs_hot_rlow |
 |---|---|---|---|---|---|
 | conv_span (dB) | 11.91 | 12.45 | 12.90 | 13.50 | 14.17 |
-| conv_err (%) | 3.60 | 3.88 | 4.24 | 4.15 | 4.80 |
+| conv_err (%) | 3.60 | 3.88 | 4.24 | 4.15 | 4.79 |
 | mirror_copy (%) | 0.63 | 0.61 | 0.32 | 0.29 | 1.82 |
 | two_ic_curve (%) | 3.46 | 3.72 | 4.03 | 4.41 | 4.59 |
-| gain_range (dB) | 21.93 | 22.82 | 23.19 | 24.39 | 26.11 |
-| gain_lin (dB) | 0.69 | 0.77 | 0.85 | 0.84 | 0.95 |
-| noise (uVrms) | 23.6 | 22.2 | 17.9 | 18.2 | 18.7 |
-| thd (dB) | -54.6 | -64.0 | -78.1 | -76.6 | -78.6 |
-| thd_bottom (dB) | -58.4 | -53.0 | -55.2 | -51.6 | -46.6 |
-| thd_middle (dB) | -58.8 | -58.2 | -76.5 | -74.7 | -64.6 |
-| thd_100 (dB) | -53.6 (missed) | -57.5 | -55.9 | -55.7 | -59.7 |
+| gain_range (dB) | 22.82 | 23.78 | 24.25 | 25.44 | 26.92 |
+| gain_lin (dB) | 0.67 | 0.73 | 0.81 | 0.79 | 0.91 |
+| noise (uVrms) | 23.2 | 21.8 | 17.6 | 17.9 | 18.5 |
+| thd (dB) | -57.3 | -68.5 | -77.5 | -75.5 | -78.7 |
+| thd_bottom (dB) | -57.3 | -52.5 | -54.4 | -51.1 | -46.4 |
+| thd_middle (dB) | -57.7 | -60.6 | -76.5 | -75.0 | -66.3 |
+| thd_100 (dB) | -55.5 | -58.1 | -55.6 | -55.5 | -59.4 |
 | pad_err (%) | 0.030 | 0.047 | 0.070 | 0.024 | 0.085 |
 | vcg clear of the rails (V) | 0.68 | 0.50 | 0.58 | 0.73 | 0.44 |
-| power (uW) | 53.4 | 54.1 | 68.2 | 54.0 | 55.6 |
-| lf_droop (dB) | 0.10 | 0.13 | 0.18 | 0.18 | 0.12 |
-| servo_atten (dB) | 56.9 | 58.7 | 63.7 | 55.0 | 55.1 |
-| servo headroom, drain-end of each stack (mV) | 71.6 | 61.9 | 74.3 | 31.2 (missed) | 28.0 (missed) |
+| power (uW) | 53.3 | 54.0 | 67.9 | 53.8 | 55.5 |
+| lf_droop (dB) | 0.10 | 0.14 | 0.19 | 0.19 | 0.12 |
+| servo_atten (dB) | 56.8 | 58.7 | 63.4 | 53.9 | 55.1 |
+| servo headroom, drain-end of each stack (mV) | 71.6 | 61.9 | 74.3 | 22.3 (missed) | 28.0 (missed) |
 | gain1's diodes, least VSD (U_T) | 12.7 | 6.9 | 14.8 | 24.0 | 4.39 |
 | mirror_pm (deg) | 68.3 | 66.5 | 65.9 | 66.1 | 63.8 |
 | pad_pm (deg) | 72.5 | 72.8 | 72.5 | 75.7 | 73.5 |
-| rail_monotonic (dB) | 4e-07 | 2e-07 | 3e-07 | 0.0085 | 2e-07 |
-| powerup_normal (mV) | 0.074 | 0.085 | 0.090 | 0.091 | 0.067 |
-| powerup_test (mV) | 0.0059 | 0.013 | 0.00046 | 0.00031 | 0.070 |
+| rail_monotonic (dB) | 4e-7 | 2e-7 | 7e-7 | 9e-3 | 1e-7 |
+| powerup_normal (mV) | 0.078 | 0.090 | 0.095 | 0.096 | 0.067 |
+| powerup_test (mV) | 6e-3 | 0.013 | 5e-4 | 3e-4 | 0.070 |
 | gain_cm (dB) | 0.15 | 0.11 | 0.18 | 0.22 | 0.083 |
-| gain_vdd_sens (dB) | 0.095 (missed) | 0.066 (missed) | 0.047 | 0.028 | 0.047 |
+| gain_vdd_sens (dB) | 0.084 (missed) | 0.058 (missed) | 0.043 | 0.026 | 0.043 |
 
-The servos keep their loop gain at every crossing, and at fs_hot_rlow, where the old servo had none, the output DC
-under mismatch now moves by 0.112 mV over the span. `signoff/pending` lists the THD at 100 Hz at ss_hot, servo2's
-headroom at sf_cold and fs_hot_rlow, and the gain's sensitivity to vdd.
+The servos keep their loop gain at every crossing, and the THD at 100 Hz now holds thd_100's -55 dB at all five.
+`signoff/pending` lists servo2's headroom at sf_cold and fs_hot_rlow, and the gain's sensitivity to vdd.
 
 ### Mismatch at the worst corners
 

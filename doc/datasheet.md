@@ -1,8 +1,8 @@
 # rajvga datasheet
 
 rajvga is a variable-gain amplifier for the automatic gain control (AGC) of a hearing instrument, on SKY130. Its
-gain in dB follows the control voltage vc in a straight line over a span of more than 20 dB, and it draws 61.1 uW
-at 1.8 V and at most 69.5 uW anywhere on its 1.62 to 1.98 V rail. The exponential comes from MOS square law in saturation, after "Current-mode pseudo-exponential circuit
+gain in dB follows the control voltage vc in a straight line over a span of more than 20 dB, and it draws 60.9 uW
+at 1.8 V and at most 69.3 uW anywhere on its 1.62 to 1.98 V rail. The exponential comes from MOS square law in saturation, after "Current-mode pseudo-exponential circuit
 with tunable input range" (C.-C. Chang and S.-I. Liu, Electronics Letters, 2000, eqns. 3 to 5). A
 source-degenerated transconductor turns vc - vcref into a current I_i. Four squarers form
 I_C^2/4G + (I_C + I_i)^2/4G less their DC term, which approximates (I_C^2/2G) exp(I_i/I_C), and a level-shifted
@@ -61,23 +61,23 @@ its worst figure over the five corners and where it falls. The mismatch rows are
 |---|---|---|---|---|---|
 | conv_err | converter against its fitted exponential, I_C = 1.0 uA | at most 6% | 5.27% | ss_cold_rlow | extracted core |
 | conv_span | converter output over the span | at least 11 dB | 11.18 dB | ff_hot_rhigh | extracted core |
-| gain_range | gain at 1 kHz over the span | at least 20 dB | 20.29 dB | ff_hot_rhigh | transistors |
-| gain_lin | gain in dB against its best-fit line in vc | at most 1.2 dB | 1.07 dB | ss_cold_rlow | transistors |
-| power | tt, 1.8 V, top of the span, tm low | at most 90 uW | 61.1 uW | tt | transistors |
-| noise | input-referred, 100 Hz to 10 kHz, top of the span, .noise | at most 30 uVrms | 24.5 uVrms | ff_hot_rhigh | transistors |
-| thd | top of the span, 200 mVpp differential out, 1 kHz | at most -40 dB | -80.8 dB | ff_hot | transistors |
+| gain_range | gain at 1 kHz over the span | at least 20 dB | 21.33 dB | ff_hot_rhigh | transistors |
+| gain_lin | gain in dB against its best-fit line in vc | at most 1.2 dB | 1.03 dB | ss_cold_rlow | transistors |
+| power | tt, 1.8 V, top of the span, tm low | at most 90 uW | 60.9 uW | tt | transistors |
+| noise | input-referred, 100 Hz to 10 kHz, top of the span, .noise | at most 30 uVrms | 24.1 uVrms | ff_hot_rhigh | transistors |
+| thd | top of the span, 200 mVpp differential out, 1 kHz | at most -40 dB | -80.0 dB | ff_hot | transistors |
 | pad_err | pad current against I_exp over the span, tpad 0, 0.5 and 1.0 V | at most 3% | 0.071% | ff_hot | transistors |
-| function | whole circuit in transient, output level change over the span | at least 20 dB | 20.28 dB | ff_hot_rhigh | transistors |
+| function | whole circuit in transient, output level change over the span | at least 20 dB | 21.33 dB | ff_hot_rhigh | transistors |
 | mirror_pm | phase margin of the converter's level-shift loops | at least 60 deg | 63.4 deg | ss_cold_rlow | transistors |
 | pad_pm | phase margin of the pad-cascode loop, test mode | at least 60 deg | 72.2 deg | ff_hot | transistors |
-| model_err | model against the transistor chain over the span | at most 0.5 dB | 0.037 dB | tt | model |
-| model_range | gain range of the model over the span | at least 20 dB | 20.30 dB | ff_hot_rhigh | model |
+| model_err | model against the transistor chain over the span | at most 0.5 dB | 0.035 dB | tt | model |
+| model_range | gain range of the model over the span | at least 20 dB | 21.34 dB | ff_hot_rhigh | model |
 | conv_err_mc | conv_err, worst of 10 samples | at most 6% | 4.92% | tt | extracted core |
-| gain_lin_mc | gain_lin, worst of 10 samples | at most 1.2 dB | 0.98 dB | tt | transistors |
-| thd_mc | thd, worst of 10 samples | at most -40 dB | -71.0 dB | tt | transistors |
-| pad_err_mc | pad_err, worst of 10 samples | at most 3% | 0.76% | tt | transistors |
-| gain_range_24 | stretch | at least 24 dB | 20.29 dB | ff_hot_rhigh | transistors, missed at tt, ss_cold and ff_hot_rhigh |
-| thd_50 | stretch | at most -50 dB | -80.8 dB | ff_hot | transistors |
+| gain_lin_mc | gain_lin, worst of 10 samples | at most 1.2 dB | 0.94 dB | tt | transistors |
+| thd_mc | thd, worst of 10 samples | at most -40 dB | -73.3 dB | tt | transistors |
+| pad_err_mc | pad_err, worst of 10 samples | at most 3% | 0.78% | tt | transistors |
+| gain_range_24 | stretch | at least 24 dB | 21.33 dB | ff_hot_rhigh | transistors, missed at ss_cold and ff_hot_rhigh |
+| thd_50 | stretch | at most -50 dB | -80.0 dB | ff_hot | transistors |
 
 "Transistors" means the extracted core with the other blocks from their schematics. The model rows come from the
 model bench, whose parameters are fitted to block simulations at the same corner (see Model, below). The README
@@ -89,28 +89,30 @@ The project holds its own rows beside them, from the same run.
 |---|---|---|---|---|
 | mirror_copy | I_exp master against S_AB - S_CD, 1.0 and 0.6 uA | at most 2% | 0.69% | ff_hot |
 | two_ic_curve | converter against 2b^2 exp(x/b) at 1.0 and 0.6 uA | at most 6% | 5.75% | ss_cold_rlow |
-| rail_monotonic | largest fall of the gain as vc rises from 0 V to vdd | at most 0.05 dB | 4.0e-6 dB | ff_hot |
-| thd_bottom | bottom of the span, 200 mVpp out | at most -40 dB | -43.7 dB | ss_cold_rlow |
-| thd_middle | middle of the span, 200 mVpp out | at most -40 dB | -70.3 dB | ss_cold_rlow |
-| thd_mc_rlow | thd, worst of 10 samples at ss_cold_rlow | at most -40 dB | -69.3 dB | ss_cold_rlow |
-| powerup_normal, powerup_test | mirror and pad loops' distance from their operating point 1 ms after a 10 us supply ramp | at most 1 mV | 0.103 mV | ff_hot_rhigh |
+| rail_monotonic | largest fall of the gain as vc rises from 0 V to vdd | at most 0.05 dB | 4.1e-6 dB | ff_hot |
+| thd_bottom | bottom of the span, 200 mVpp out | at most -40 dB | -43.1 dB | ss_cold_rlow |
+| thd_middle | middle of the span, 200 mVpp out | at most -40 dB | -70.2 dB | ss_cold_rlow |
+| thd_mc_rlow | thd, worst of 10 samples at ss_cold_rlow | at most -40 dB | -72.2 dB | ss_cold_rlow |
+| powerup_normal, powerup_test | mirror and pad loops' distance from their operating point 1 ms after a 10 us supply ramp | at most 1 mV | 0.113 mV | ff_hot_rhigh |
 | testprog_slope | test program's slope on the pad against the fit on I_exp | at most 6.9% | 0.016% | ff_hot_rhigh |
 | testprog_intercept | the same for the intercept | at most 3.1% | 0.056% | ff_hot |
 | testprog_err | the same for the conformity | at most 8.8 points | 0.0013 points | ff_hot |
-| power_rail | power at the top of the span, tm low | at most 90 uW | 69.5 uW | ff_hot |
+| power_rail | power at the top of the span, tm low | at most 90 uW | 69.3 uW | ff_hot |
 | gain_cm | gain at 0.55 and 1.0 V of input common mode against 0.75 V, bottom, middle and top of the span | at most 1.0 dB | 0.33 dB | ss_cold |
-| thd_cm | thd at 0.55 and 1.0 V of input common mode | at most -40 dB | -80.6 dB | ff_hot |
-| supply_rej_mc | differential output from 1 V on vdd over the gain, 100 Hz to 10 kHz, top of the span, worst of 10 samples | at most -60 dB | -62.8 dB | tt |
-| gain_vdd_sens | gain swing for 10 mV of vdd ripple at 100 Hz and 10 kHz, top of the span | at most 0.05 dB | 0.048 dB | tt |
-| gain_lin_rlow_mc | gain_lin, worst of 10 samples at ss_cold_rlow | at most 1.2 dB | 1.22 dB, missed | ss_cold_rlow |
-| noise_margin | noise, at every corner | at most 25 uVrms | 24.5 uVrms | ff_hot_rhigh |
-| dc_span_mc | differential output DC over the span, quiet input, worst of 10 samples | at most 5 mV | 0.077 mV | tt |
-| lf_droop | gain at 100 Hz against 1 kHz, bottom, middle and top of the span | at most 0.5 dB | 0.16 dB | ff_hot |
-| servo_startup_mc | time from a 10 us supply ramp until the output DC is within 5 mV of final, worst of 10 samples | at most 200 ms | 232 ms, missed | tt |
-| dc_step_mc | output DC step after a full-span vc step in 1 us, up and down, quiet input, worst of 10 samples | at most 5 mV | 3.21 mV | tt |
-| dc_ramp_mc | the same over a 20 ms ramp | at most 2 mV | 1.79 mV | tt |
-| servo_atten | gain at 1 kHz over the gain at 0.01 Hz, bottom of the span | at least 20 dB | 57.0 dB | ss_cold_rlow |
-| thd_100 | THD at 100 Hz, 200 mVpp out, top of the span | at most -55 dB | -56.3 dB | ss_cold_rlow |
+| thd_cm | thd at 0.55 and 1.0 V of input common mode | at most -40 dB | -79.7 dB | ff_hot |
+| supply_rej_mc | differential output from 1 V on vdd over the gain, 100 Hz to 10 kHz, top of the span, worst of 10 samples | at most -60 dB | -62.3 dB | tt |
+| gain_vdd_sens | gain swing for 10 mV of vdd ripple at 100 Hz and 10 kHz, top of the span | at most 0.05 dB | 0.044 dB | tt |
+| gain_lin_rlow_mc | gain_lin, worst of 10 samples at ss_cold_rlow | at most 1.2 dB | 1.18 dB | ss_cold_rlow |
+| noise_margin | noise, at every corner | at most 25 uVrms | 24.1 uVrms | ff_hot_rhigh |
+| dc_span_mc | differential output DC over the span, quiet input, worst of 10 samples | at most 5 mV | 0.075 mV | tt |
+| lf_droop | gain at 100 Hz against 1 kHz, bottom, middle and top of the span | at most 0.5 dB | 0.17 dB | ff_hot |
+| servo_startup_mc | time from a 10 us supply ramp until the output DC is within 5 mV of final, worst of 10 samples | at most 200 ms | 205 ms, missed | tt |
+| dc_step_mc | output DC step after a full-span vc step in 1 us, up and down, quiet input, worst of 10 samples | at most 5 mV | 8.97 mV, missed | tt |
+| dc_ramp_mc | the same over a 20 ms ramp | at most 2 mV | 4.40 mV, missed | tt |
+| servo_atten | gain at 1 kHz over the gain at 0.01 Hz, bottom of the span | at least 20 dB | 56.7 dB | ss_cold_rlow |
+| thd_100 | THD at 100 Hz, 200 mVpp out, top of the span | at most -55 dB | -56.1 dB | ss_cold_rlow |
+| gain_range_mc | gain_range, worst of 10 samples at each of the five corners | at least 20 dB | 20.13 dB | ff_hot_rhigh |
+| audio_band | gain at 10 kHz against 1 kHz, bottom, middle and top of the span | at most 0.5 dB | 0.39 dB | ss_cold |
 
 ## Gain
 
@@ -119,11 +121,11 @@ the span at I_C = 1.0 uA.
 
 | corner | bottom, -0.20 V (dB) | middle, 0 V (dB) | top, +0.20 V (dB) | range (dB) |
 |---|---|---|---|---|
-| tt | 5.7 | 18.5 | 29.4 | 23.78 |
-| ss_cold | 6.6 | 18.8 | 29.1 | 22.57 |
-| ff_hot | 4.0 | 17.6 | 29.4 | 25.38 |
-| ss_cold_rlow | 3.2 | 17.8 | 30.8 | 27.62 |
-| ff_hot_rhigh | 7.7 | 18.6 | 28.0 | 20.28 |
+| tt | 5.5 | 18.7 | 30.2 | 24.75 |
+| ss_cold | 6.4 | 19.0 | 29.8 | 23.39 |
+| ff_hot | 3.8 | 17.8 | 30.2 | 26.44 |
+| ss_cold_rlow | 2.9 | 17.9 | 31.3 | 28.44 |
+| ff_hot_rhigh | 7.6 | 19.0 | 29.0 | 21.33 |
 
 The slope of the gain follows 1/R of res_high_po through the transconductor, so the range is widest with low
 resistors and narrowest with high ones. The absolute gain also moves with temperature through the input pairs'
@@ -169,8 +171,8 @@ the AGC's regulated 200 mVpp at every corner, by 0.04 Vpp at the least (ss_cold_
 
 ## THD
 
-At the top of the span and 200 mVpp out, THD is -80.8 dB or better over the five corners (thd row, `signoff run
-signoff/rajvga.toml`). At the bottom and middle of the span it is -43.7 and -70.3 dB or better (thd_bottom and
+At the top of the span and 200 mVpp out, THD is -80.0 dB or better over the five corners (thd row, `signoff run
+signoff/rajvga.toml`). At the bottom and middle of the span it is -43.1 and -70.2 dB or better (thd_bottom and
 thd_middle, worst at ss_cold_rlow). At the crossings it is -54.6 dB or better at the top (ss_hot), and -50.6 dB in
 the worst of 10 mismatch samples there (`signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples
 10`).
@@ -182,8 +184,8 @@ The plot comes from `make plots`, which runs thd_level at tt (`--at vcpoint=-0.2
 
 ## Noise
 
-The input-referred noise at the top of the span, from 100 Hz to 10 kHz by .noise, is 19.2 uVrms at tt, 19.6 at
-ss_cold, 19.1 at ff_hot, 15.2 at ss_cold_rlow and 24.5 at ff_hot_rhigh (noise row, `signoff run
+The input-referred noise at the top of the span, from 100 Hz to 10 kHz by .noise, is 18.9 uVrms at tt, 19.2 at
+ss_cold, 18.8 at ff_hot, 15.0 at ss_cold_rlow and 24.1 at ff_hot_rhigh (noise row, `signoff run
 signoff/rajvga.toml`). Spot densities from `signoff sim signoff/rajvga.toml noise_density --corner C --samples 0`
 on the final circuit (by `make plots`) are these.
 
@@ -235,19 +237,19 @@ input common mode at ss_cold and 1.62 V.
 Each gain cell has its own DC servo, which integrates the difference of the cell's outputs (for gain2, the output
 loads' middle taps) and corrects that cell at its diode nodes. A correction there moves the output in proportion
 to the cell's gain, as the cell's own offsets do, so a gain move leaves only the servos' own offsets to step. The
-chain is a high-pass whose corner follows the gain: 1.3 to 1.6 Hz at the bottom of the span and 3.9 to 5.7 Hz at
-the top over the five corners, with up to 0.88 dB of peaking near 10 Hz. From `signoff run signoff/rajvga.toml`,
+chain is a high-pass whose corner follows the gain: 1.3 to 1.6 Hz at the bottom of the span and 4.1 to 6.1 Hz at
+the top over the five corners, with up to 0.90 dB of peaking near 10 Hz. From `signoff run signoff/rajvga.toml`,
 10 mismatch samples at tt:
 
-- A full-span step of vc in 1 us moves the differential output DC by at most 3.21 mV (dc_step_mc), and a 20 ms
-  ramp by at most 1.79 mV (dc_ramp_mc). The settled output DC moves by at most 0.077 mV over the span
-  (dc_span_mc).
-- The output DC is -1.15 to +0.79 mV over the samples. Referred to the input by the gain at tt, the untrimmed
-  offset is at most 0.60 mV at the bottom of the span and 0.04 mV at the top.
-- The gain at 100 Hz stays within 0.16 dB of the gain at 1 kHz at the bottom, middle and top of the span
-  (lf_droop), and a 100 Hz tone at 200 mVpp keeps its THD at -56.3 dB or lower at the top (thd_100; -54.5 dB at
+- A full-span step of vc in 1 us moves the differential output DC by up to 8.97 mV (dc_step_mc), and a 20 ms
+  ramp by up to 4.40 mV (dc_ramp_mc); three of the 10 samples miss each row's 5 and 2 mV, and `signoff/pending`
+  lists both. The settled output DC moves by at most 0.075 mV over the span (dc_span_mc).
+- The output DC is -0.68 to +1.65 mV over the samples. Referred to the input by the gain at tt, the untrimmed
+  offset is at most 0.88 mV at the bottom of the span and 0.05 mV at the top.
+- The gain at 100 Hz stays within 0.17 dB of the gain at 1 kHz at the bottom, middle and top of the span
+  (lf_droop), and a 100 Hz tone at 200 mVpp keeps its THD at -56.1 dB or lower at the top (thd_100; -54.2 dB at
   tt for 400 mVpp).
-- After a 10 us supply ramp the output DC is within 5 mV of its final value within 124 to 232 ms over the samples
+- After a 10 us supply ramp the output DC is within 5 mV of its final value within 144 to 205 ms over the samples
   (servo_startup_mc), which misses its 200 ms; `signoff/pending` lists it.
 
 ## Supply rejection
@@ -275,7 +277,7 @@ servo takes a DC input out of the output.
 | ss_cold | 18.6 | 37.7 |
 
 The step down, toward low gain, takes about twice as long as the step up, and neither moves by more than 1.1 us
-between the two corners. The DC servos are far slower (their corners are 1.3 to 5.7 Hz), so they play no part in these
+between the two corners. The DC servos are far slower (their corners are 1.3 to 6.1 Hz), so they play no part in these
 times.
 
 ## Converter and its two values of I_C
@@ -295,7 +297,7 @@ The plot comes from `make converter_plot`, which runs `signoff sim signoff/rajvg
 
 With tm high, the test mux opens the signal path and routes a cascoded 1:1 copy of I_exp to tpad. A small loop
 holds the copy's drain at the I_exp master's drain, so the pad current stays within 0.071% of I_exp over the five
-corners and within 0.57% under mismatch, for tpad anywhere from 0 to 1.0 V (pad_err, pad_err_mc). The production
+corners and within 0.78% under mismatch, for tpad anywhere from 0 to 1.0 V (pad_err, pad_err_mc). The production
 tester steps vc over the span, reads tpad at each step, and passes the table to the test program
 (`python3 -m testprog`), which fits slope, intercept and conformity and judges the part. The guide "Production
 test program" gives its step plan, its limits and its data file. On the testpad bench's pad current at tt
@@ -328,7 +330,7 @@ clean level. It holds only the input pairs' law, so at tt it gives 0.35, 1.03 an
 and top, against 0.39, 1.01 and 1.30 Vpp from transistors (thd_level at tt, by `make plots`), and misses whatever else limits the swing at the top
 (`make model-clean`; its DC transfers of the cells are taken with their servos' sense inputs tied together, so that the
 servos do not take the DC away). Its noise at the top of the span is 19.18 uVrms against 19.17 uVrms from the
-chain's .noise at tt (`make model-noise`). The model leaves out the DC servos, whose high-pass lies below 6 Hz,
+chain's .noise at tt (`make model-noise`). The model leaves out the DC servos, whose high-pass lies at or below 6.1 Hz,
 outside the band it is used in.
 
 ## Layout
@@ -364,6 +366,6 @@ from `doc/plots/core_layout.py`.
   The output was only run into 1 pF a side. Recovery from overload was run by review decks at tt only (S4, S5),
   and the saturation survey of the earlier review was not rerun on this design.
 - The model does not cover the gain beyond the control limits, distortion above the clean level, or the DC
-  servos' high-pass below 6 Hz.
+  servos' high-pass at or below 6.1 Hz.
 
 `signoff/pending` lists the second to the eighth of these with their reasons.

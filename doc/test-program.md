@@ -110,8 +110,8 @@ against 2.2% at tt, and the rule doubles that shift; at 1.0 uA the same sample g
 
 ## Check against the testbench
 
-The bench testprog runs the testpad deck and passes the pad current at tpad = 0.5 V through the program's
-`analyse`, beside the same fit on the I_exp master (the figures of conv_law). Its rows hold the differences to
+Each run of the testpad bench also passes the pad current at tpad = 0.5 V through the program's `analyse`,
+beside the same fit on the I_exp master (the figures of conv_law). Its rows hold the differences to
 what a 3% pad error allows, and the testprog rows of `signoff run signoff/rajvga.toml` gave these on the final
 circuit (extracted core, other blocks from their schematics).
 
