@@ -449,7 +449,7 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - gain_range_mc on gain_band, 10 samples at the five CI corners: 20.13 to 22.47 dB at ff_hot_rhigh (mean
        21.17, sigma 0.67), worst 21.85 dB at ss_cold, 23.24 at tt. Outside CI, ``signoff sim
        benches/crossings/crossings.toml gain_band --corner ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow
-       --samples 10``: 21.50 dB worst, at ss_hot. The trace is a deck outside the project's benches on the run
+       --samples 10``: 21.49 dB worst, at ss_hot. The trace is a deck outside the project's benches on the run
        folders of ``signoff sim signoff/rajvga.toml gain_band --corner ff_hot_rhigh --samples 10``.
    * - R44
      - The chain's bandwidth fell to 33 to 55 kHz with gain1's 900 kOhm interstage, and the cascodes of R40 added
@@ -460,7 +460,7 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - The sink cascodes drawn as fingers that share each drain, which took 0.05 dB off. A smaller sense pair
        would cost the output DC step (R40's finding on the draw).
      - audio_band on gain_band (10 kHz against 1 kHz at the bottom, middle and top of the span, five CI
-       corners): 0.39 dB worst, at ss_cold; 0.455 dB worst of 10 samples at the ss_hot crossing (the run of R40).
+       corners): 0.39 dB worst, at ss_cold; 0.46 dB worst of 10 samples at the ss_hot crossing (the run of R40).
    * - R45
      - A clean-clone ``.ci/run`` took 39 min of wall time and about 12,000 s of CPU on 8 cores; on a 2-core machine
        it would run past 100 of its 120 minutes. Every DC point and operating point failed 50 to 150 direct Newton
@@ -474,7 +474,9 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
        largest steps where the figure does not move (thd_low_tone, vdd_ripple at 100 Hz, dc_step). No row,
        corner or sample count was dropped, and every bench's figures were compared before and after at two
        corners.
-     - CI_FIGURES
+     - ``.ci/run`` on a clean clone of 252df6b, empty HOME, 8 cores and nothing else running: exit 0 in 9 min 39 s
+       of wall time and 4,427 s of CPU (user plus system, ``/usr/bin/time``), SIGNOFF OPEN for rajvga and SIGNOFF
+       PASS for rajvga_core, 252 tests passed (the README gives the split).
    * - R46
      - At the bottom of the span and 400 mVpp out, gain1's new sink cascodes leave saturation on the signal's
        peaks at the hot crossings: 46 mV of VDS at least at ff_lowv_hot (vdsat 48 mV, 4 U_T 118 mV), 83 mV at

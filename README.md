@@ -104,7 +104,7 @@ gain1, gain2 and rajvga_expmir keep their devices from here on, so their ports a
 |---|---|
 | vdd, vss | 1.62 to 1.98 V rail |
 | inp, inn | Differential audio input, common mode 0.55 to 1.0 V, 1 kOhm source a side |
-| outp, outn | Differential output, 1 pF a side. The common mode over the span is 0.90 to 0.94 V at tt, 0.82 to 0.87 V at ss_cold, 0.98 to 1.01 V at ff_hot, 0.82 to 0.89 V at ss_cold_rlow and 0.97 to 0.98 V at ff_hot_rhigh (`signoff sim signoff/rajvga.toml dc_span --corner C --samples 0`, schematic, extracted core) |
+| outp, outn | Differential output, 1 pF a side. The common mode over the span is 0.91 to 0.95 V at tt, 0.82 to 0.87 V at ss_cold, 0.99 to 1.03 V at ff_hot, 0.82 to 0.89 V at ss_cold_rlow and 0.99 to 1.01 V at ff_hot_rhigh (`signoff sim signoff/rajvga.toml dc_span --corner C --samples 0`, schematic, extracted core) |
 | vc | Control voltage, anywhere from 0 V to vdd. The control span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA. Beyond the span the control current is limited near +-I_C, and the gain keeps moving in the same direction, more slowly |
 | vcref | Control reference, fixed at 0.25 V |
 | ibias | 1.0 uA into the pin from the chip's reference |
@@ -114,8 +114,8 @@ gain1, gain2 and rajvga_expmir keep their devices from here on, so their ports a
 
 vcref was set at 0.25 V from vi_sweep at ss_cold and 1.62 V, where the tails then keep 97 mV above VDSAT over
 the span. The input common mode from 0.55 to 1.0 V is held by the rows gain_cm and thd_cm at the five corners;
-rajvga's own output common mode lies inside it, but for ff_hot, where it reaches 1.01 V, 10 mV above the range
-that the rows run.
+rajvga's own output common mode lies inside it, but for ff_hot and ff_hot_rhigh, where it reaches 1.03 and 1.01 V at
+the top of the span, up to 33 mV above the range that the rows run.
 
 ## Results
 
@@ -135,7 +135,7 @@ at ss_cold_rlow.
 | gain_lin (dB) | at most 1.2 | 0.81 | 0.74 | 0.86 | 1.03 | 0.60 | met |
 | power (uW), tt only | at most 90 | 60.9 |  |  |  |  | met |
 | noise, 100 Hz to 10 kHz (uVrms) | at most 30 | 18.9 | 19.2 | 18.8 | 15.0 | 24.1 | met |
-| thd (dB) | at most -40 | -82.5 | -83.6 | -80.0 | -81.1 | -82.2 | met |
+| thd (dB) | at most -40 | -82.5 | -84.6 | -80.0 | -81.4 | -82.3 | met |
 | pad_err (%) | at most 3 | 0.047 | 0.024 | 0.071 | 0.025 | 0.068 | met |
 | mirror_pm (deg) | at least 60 | 66.0 | 67.9 | 63.9 | 63.4 | 68.4 | met |
 | pad_pm (deg) | at least 60 | 72.6 | 73.5 | 72.2 | 73.3 | 72.5 | met |
@@ -144,38 +144,38 @@ at ss_cold_rlow.
 | thd_mc, worst of 10 (dB) | at most -40 | -73.3 |  |  |  |  | met |
 | pad_err_mc, worst of 10 (%) | at most 3 | 0.78 |  |  |  |  | met |
 | gain_range_24, stretch (dB) | at least 24 | 24.8 | 23.4 | 26.4 | 28.4 | 21.3 | missed at ss_cold and ff_hot_rhigh |
-| thd_50, stretch (dB) | at most -50 | -82.5 | -83.6 | -80.0 | -81.1 | -82.2 | met |
+| thd_50, stretch (dB) | at most -50 | -82.5 | -84.6 | -80.0 | -81.4 | -82.3 | met |
 | model_err, model against transistors (dB) | at most 0.5 | 0.035 | 0.017 | 0.032 | 0.030 | 0.020 | met |
 | model_range, model (dB) | at least 20 | 24.8 | 23.4 | 26.5 | 28.5 | 21.3 | met |
 | mirror_copy, project's own (%) | at most 2 | 0.41 | 0.33 | 0.69 | 0.40 | 0.52 | met |
 | two_ic_curve, project's own, extracted core (%) | at most 6 | 4.08 | 3.91 | 4.39 | 5.75 | 3.08 | met |
-| rail_monotonic, project's own (dB) | at most 0.05 | 1.9e-6 | 4.6e-7 | 4.1e-6 | 4.5e-7 | 2.7e-6 | met |
-| thd_bottom, project's own (dB) | at most -40 | -52.8 | -55.2 | -48.6 | -43.1 | -61.9 | met |
-| thd_middle, project's own (dB) | at most -40 | -78.0 | -79.2 | -75.7 | -70.2 | -74.6 | met |
-| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 |  |  |  | -72.2 |  | met |
-| powerup_normal, project's own (mV) | at most 1 | 0.073 | 0.075 | 0.088 | 0.044 | 0.11 | met |
+| rail_monotonic, project's own (dB) | at most 0.05 | 2.0e-6 | 2.6e-7 | 4.1e-6 | 4.1e-7 | 2.6e-6 | met |
+| thd_bottom, project's own (dB) | at most -40 | -52.8 | -55.1 | -48.6 | -43.1 | -61.9 | met |
+| thd_middle, project's own (dB) | at most -40 | -78.0 | -78.8 | -75.7 | -70.2 | -74.6 | met |
+| thd_mc_rlow, project's own, worst of 10 (dB) | at most -40 |  |  |  | -72.0 |  | met |
+| powerup_normal, project's own (mV) | at most 1 | 0.073 | 0.075 | 0.084 | 0.044 | 0.11 | met |
 | powerup_test, project's own (mV) | at most 1 | 1.2e-3 | 1.6e-4 | 0.055 | 1.2e-5 | 0.013 | met |
 | testprog_slope, project's own (%) | at most 6.9 | 0.012 | 6.6e-3 | 0.016 | 6.5e-3 | 0.016 | met |
 | testprog_intercept, project's own (%) | at most 3.1 | 0.036 | 0.017 | 0.056 | 0.017 | 0.055 | met |
 | testprog_err, project's own (points) | at most 8.8 | 8.1e-4 | 5.2e-4 | 1.3e-3 | 7.6e-4 | 8.8e-4 | met |
 | power_rail, project's own (uW) | at most 90 | 60.9 | 53.1 | 69.3 | 55.3 | 66.8 | met |
 | gain_cm, project's own, 0.55 and 1.0 V against 0.75 V (dB) | at most 1.0 | 0.16 | 0.33 | 0.088 | 0.20 | 0.12 | met |
-| thd_cm, project's own, 0.55 and 1.0 V (dB) | at most -40 | -82.2 | -83.2 | -79.7 | -80.8 | -82.0 | met |
+| thd_cm, project's own, 0.55 and 1.0 V (dB) | at most -40 | -82.3 | -84.2 | -79.8 | -81.1 | -82.1 | met |
 | supply_rej_mc, project's own, worst of 10 (dB) | at most -60 | -62.3 |  |  |  |  | met |
-| gain_vdd_sens, project's own, top of the span (dB) | at most 0.05 | 0.044 | 0.036 | 0.032 | 0.026 | 0.041 | met |
+| gain_vdd_sens, project's own, top of the span (dB) | at most 0.05 | 0.044 | 0.037 | 0.032 | 0.026 | 0.041 | met |
 | gain_lin_rlow_mc, project's own, worst of 10 (dB) | at most 1.2 |  |  |  | 1.18 |  | met |
 | noise_margin, project's own (uVrms) | at most 25 | 18.9 | 19.2 | 18.8 | 15.0 | 24.1 | met |
-| dc_span_mc, project's own, worst of 10 (mV) | at most 5 | 0.075 |  |  |  |  | met |
+| dc_span_mc, project's own, worst of 10 (mV) | at most 5 | 0.063 |  |  |  |  | met |
 | lf_droop, project's own (dB) | at most 0.5 | 0.14 | 0.12 | 0.17 | 0.16 | 0.13 | met |
 | servo_startup_mc, project's own, worst of 10 (ms) | at most 200 | 205 |  |  |  |  | missed (sample 9), in `signoff/pending` |
-| dc_step_mc, project's own, worst of 10 (mV) | at most 5 | 8.97 |  |  |  |  | missed (sample 8), in `signoff/pending` |
-| dc_step_aim, stretch, worst of 10 (mV) | at most 2 | 8.97 |  |  |  |  | missed |
-| dc_ramp_mc, project's own, worst of 10 (mV) | at most 2 | 4.40 |  |  |  |  | missed (sample 8), in `signoff/pending` |
-| servo_atten, project's own (dB) | at least 20 | 60.1 | 57.4 | 58.9 | 56.7 | 62.3 | met |
-| thd_100, project's own (dB) | at most -55 | -57.8 | -58.8 | -57.2 | -56.0 | -59.8 | met |
-| thd_100_aim, stretch (dB) | at most -60 | -57.8 | -58.8 | -57.2 | -56.0 | -59.8 | missed |
-| gain_range_mc, project's own, worst of 10 (dB) | at least 20 | 23.2 | 21.9 | 25.0 | 26.7 | 20.1 | met |
-| gain_range_mc_aim, stretch, worst of 10 (dB) | at least 21 | 23.2 | 21.9 | 25.0 | 26.7 | 20.1 | missed at ff_hot_rhigh, in `signoff/pending` |
+| dc_step_mc, project's own, worst of 10 (mV) | at most 5 | 8.98 |  |  |  |  | missed (sample 8), in `signoff/pending` |
+| dc_step_aim, stretch, worst of 10 (mV) | at most 2 | 8.98 |  |  |  |  | missed |
+| dc_ramp_mc, project's own, worst of 10 (mV) | at most 2 | 4.42 |  |  |  |  | missed (sample 8), in `signoff/pending` |
+| servo_atten, project's own (dB) | at least 20 | 60.1 | 57.7 | 58.9 | 56.7 | 62.3 | met |
+| thd_100, project's own (dB) | at most -55 | -57.8 | -58.8 | -57.3 | -56.1 | -59.8 | met |
+| thd_100_aim, stretch (dB) | at most -60 | -57.8 | -58.8 | -57.3 | -56.1 | -59.8 | missed |
+| gain_range_mc, project's own, worst of 10 (dB) | at least 20 | 23.2 | 21.8 | 25.0 | 26.7 | 20.1 | met |
+| gain_range_mc_aim, stretch, worst of 10 (dB) | at least 21 | 23.2 | 21.8 | 25.0 | 26.7 | 20.1 | missed at ff_hot_rhigh, in `signoff/pending` |
 | audio_band, project's own, 10 kHz against 1 kHz (dB) | at most 0.5 | 0.30 | 0.39 | 0.24 | 0.23 | 0.39 | met |
 
 mirror_copy is the I_exp master against S_AB - S_CD, worst of I_C = 1.0 uA over +-0.20 V and 0.6 uA over
@@ -209,7 +209,7 @@ Three planted faults run in the same `signoff run`, each a patch applied to a co
 output to sab, and conv_span catches it at 2.03 to 2.87 dB. rdeg_doubled draws the transconductor's degeneration
 resistors twice as long, and conv_span catches it at 6.20 to 9.14 dB on the conv_law bench, which runs in a tenth of
 the model bench's time. servo_sense_swapped crosses the sense inputs of gain1's servo, whose loop then runs to its
-limit, and servo_atten catches it at 0.44 to 1.51 dB. Each range is over the five corners.
+limit, and servo_atten catches it at 0.41 to 1.52 dB. Each range is over the five corners.
 
 `signoff run signoff/rajvga_core.toml` judges the drawn core alone: zero DRC errors, an LVS match, and the core's
 own row core_conv_err on the extracted netlist.
@@ -218,21 +218,21 @@ own row core_conv_err on the extracted netlist.
 
 The servos hold the differential output at servo2's offset, referred to the output through its tap, plus gain2's
 gain times servo1's offset at the interstage. Over the 10 samples of dc_span_mc at tt the output DC lies between
--0.68 and +1.65 mV and moves by at most 0.075 mV over the span. Referred to the input by the chain's gain at tt
-(chain_tran), the untrimmed offset is at most 0.88 mV at the bottom of the span and 0.05 mV at the top. A
-full-span step of vc moves it by (k - 1) times that, 8.97 mV at most (dc_step_mc), which misses its 5 mV: the
+-0.65 and +1.64 mV and moves by at most 0.063 mV over the span. Referred to the input by the chain's gain at tt
+(chain_tran), the untrimmed offset is at most 0.87 mV at the bottom of the span and 0.05 mV at the top. A
+full-span step of vc moves it by (k - 1) times that, 8.98 mV at most (dc_step_mc), which misses its 5 mV: the
 gain cells' new devices moved the mismatch draw, and the earlier cells miss it on the new draw too (note on the DC
 servos).
 
 ### Supply rejection
 
-From 1 V on vdd, the differential output referred to the input is -62.8 dB or lower from 100 Hz to 10 kHz at the
-top of the span, worst of 10 samples at tt (supply_rej_mc; -62.8 to -73.7 dB over the samples, against -70.2 dB
+From 1 V on vdd, the differential output referred to the input is -62.3 dB or lower from 100 Hz to 10 kHz at the
+top of the span, worst of 10 samples at tt (supply_rej_mc; -62.3 to -76.1 dB over the samples, against -70.2 dB
 worst with the single servo). The cause of the loss was not analysed; the draw follows the device list, so the 10
 samples of this design are not the same parts as before. 10 mV of ripple at 100 Hz or 10 kHz moves the gain by at most
-0.048 dB pp at the top of the span over the five corners (gain_vdd_sens), but by 0.095 and 0.066 dB at the
+0.044 dB pp at the top of the span over the five corners (gain_vdd_sens), but by 0.084 and 0.058 dB at the
 crossings ss_hot and ff_lowv_hot (crossings table below). Over the rest of the span it moves more:
-0.117 dB pp at the bottom and 0.069 dB at the middle at tt (`signoff sim signoff/rajvga.toml vdd_ripple --corner tt
+0.110 dB pp at the bottom and 0.064 dB at the middle at tt (`signoff sim signoff/rajvga.toml vdd_ripple --corner tt
 --samples 0 --at vcpoint=-0.2,0`). `signoff/pending` lists it, and the note on supply rejection gives the cause and
 six attempts.
 
@@ -262,8 +262,8 @@ through the masters of rajvga_expmir.
 | | output tail | 0.68 | 3.04 | 4 I_exp |
 | rajvga_gain2 | reference | 0.50 | 0.50 | |
 | | input tails | 1.22 | 1.21 | two 0.625 uA tails |
-| | cascode bias and tail master | 0.12 | 0.32 | 0.03 uA and I_exp/3 |
-| | output sources | 0.70 | 3.11 | 2 I_exp a side |
+| | cascode bias and tail master | 0.11 | 0.31 | 0.03 uA and I_exp/3 |
+| | output sources | 0.67 | 3.01 | 2 I_exp a side |
 | rajvga_load | common-mode divider | 0.91 | 0.88 | two 1 MOhm resistors in series across vdd |
 | rajvga_servo1, rajvga_servo2 | references | 1.01 | 1.01 | 0.5 uA each |
 | rajvga_servo1 | tail reference and replica | 0.20 | 0.20 | 0.1 uA each |
@@ -272,15 +272,15 @@ through the masters of rajvga_expmir.
 | | corrector tails | 0.23 | 0.23 | 75 nA a side, of which 25 nA into each of gain2's diodes |
 | rajvga_tmux | | 0.00 | 0.00 | pad copy off in normal mode |
 | pins | ibias and ic | 2.00 | 2.00 | drawn from vdd by the bench |
-| all | | 28.5 | 33.9 | |
+| all | | 28.4 | 33.8 | |
 
 | corner | vdd | bottom (uA) | top (uA) | power at the top (uW) |
 |---|---|---|---|---|
-| tt | 1.80 V | 28.5 | 33.9 | 61.1 |
-| ss_cold | 1.62 V | 27.8 | 32.9 | 53.3 |
-| ff_hot | 1.98 V | 29.2 | 35.1 | 69.5 |
-| ss_cold_rlow | 1.62 V | 27.8 | 34.3 | 55.5 |
-| ff_hot_rhigh | 1.98 V | 29.1 | 33.8 | 67.0 |
+| tt | 1.80 V | 28.4 | 33.8 | 60.9 |
+| ss_cold | 1.62 V | 27.8 | 32.8 | 53.1 |
+| ff_hot | 1.98 V | 29.1 | 35.0 | 69.3 |
+| ss_cold_rlow | 1.62 V | 27.8 | 34.1 | 55.3 |
+| ff_hot_rhigh | 1.98 V | 29.1 | 33.7 | 66.8 |
 
 The power column is the power_rail row of `signoff run signoff/rajvga.toml`.
 
@@ -295,17 +295,17 @@ spacing or wiring.
 | rajvga_bias | 2,116 | 0 | 0 |
 | rajvga_core | 6,468 | 0 | 0 |
 | rajvga_expmir | 6,772 | 0 | 72,000 |
-| rajvga_gain1 | 13,011 | 732 | 0 |
-| rajvga_gain2 | 8,892 | 220 | 0 |
+| rajvga_gain1 | 14,088 | 732 | 0 |
+| rajvga_gain2 | 8,984 | 220 | 0 |
 | rajvga_load | 0 | 1,148 | 0 |
 | rajvga_servo1 | 9,285 | 1,085 | 19,999 |
 | rajvga_servo2 | 7,320 | 980 | 15,999 |
 | rajvga_tmux | 1,534 | 0 | 0 |
 | rajvga_vi | 2,873 | 116 | 0 |
-| chain | 58,271 | 4,282 | 107,998 |
+| chain | 59,439 | 4,282 | 107,998 |
 
-gain1 went from 33,800 to 13,011 um2 of gate; the stacked sinks and the denser diodes of this design added about
-3,000 um2 to the lean cell's 10,040. The two servos hold 16,605 um2 of gate, most of it in the sense pairs
+gain1 went from 33,800 to 14,088 um2 of gate; the stacked sinks and the denser diodes of this design added about
+3,000 um2 to the lean cell's 10,040, and the sinks' cascodes 1,077 um2 more. The two servos hold 16,605 um2 of gate, most of it in the sense pairs
 (2,000 um2 a side in each, set by the output DC step) and the correctors, 2,065 um2 of resistor body and
 36,000 um2 of MIM: 24 pF of integrator and 16 or 8 pF of start-up capacitance each. The summing-node capacitors
 of rajvga_expmir (29 and 115 pF) hold the rest of the MIM.
@@ -360,16 +360,38 @@ the extracted core and the other blocks from their schematics, on the final circ
 
 | figure | corner | command | worst of 10 | limit |
 |---|---|---|---|---|
-| thd (dB) | ss_hot | `signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10` | -50.6 (sample 4) | -40 |
-| gain_lin (dB) | ss_cold_rlow | the row gain_lin_rlow_mc of `signoff run signoff/rajvga.toml` | 1.22 (sample 6), missed | 1.2 |
-| gain_range (dB) | ff_hot_rhigh | a review deck outside the project's benches (the 1 kHz gain at the top less the bottom of the span; design review R36) | 19.09 (sample 4), 5 of 10 under the limit, missed | 20 |
-| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow,sf_cold --samples 10` | 0.67 (sample 9) | 3 |
-| pad_err (%) | sf_cold | the same run | 0.85 (sample 9) | 3 |
-| dc_span (mV) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml dc_span --corner fs_hot_rlow --samples 10` | 0.112 (sample 6) | 5 |
-| dc_step (mV) | ss_cold_rlow | `signoff sim benches/crossings/crossings.toml dc_step --corner ss_cold_rlow,fs_hot_rlow --samples 10` | 3.52 | 5 |
-| dc_step (mV) | fs_hot_rlow | the same run | 3.91 (sample 4) | 5 |
-| dc_ramp (mV) | ss_cold_rlow | the same run | 1.85 | 2 |
-| dc_ramp (mV) | fs_hot_rlow | the same run | 2.20 (sample 4), over the limit of the tt row | 2 |
+| thd (dB) | ss_hot | `signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples 10` | -50.9 (sample 10) | -40 |
+| gain_lin (dB) | ss_cold_rlow | the row gain_lin_rlow_mc of `signoff run signoff/rajvga.toml` | 1.18 (sample 6) | 1.2 |
+| gain_range (dB) | ff_hot_rhigh | the row gain_range_mc of `signoff run signoff/rajvga.toml` (gain_band, below) | 20.13 (sample 4) | 20 |
+| pad_err (%) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml testpad --corner fs_hot_rlow,sf_cold --samples 10` | 0.74 (sample 8) | 3 |
+| pad_err (%) | sf_cold | the same run | 0.83 (sample 8) | 3 |
+| dc_span (mV) | fs_hot_rlow | `signoff sim benches/crossings/crossings.toml dc_span --corner fs_hot_rlow --samples 10` | 0.073 (sample 9) | 5 |
+| dc_step (mV) | ss_cold_rlow | `signoff sim benches/crossings/crossings.toml dc_step --corner ss_cold_rlow,fs_hot_rlow --samples 10` | 12.4 (sample 8), 7 of 10 over, missed | 5 |
+| dc_step (mV) | fs_hot_rlow | the same run | 10.6 (sample 8), 4 of 10 over, missed | 5 |
+| dc_ramp (mV) | ss_cold_rlow | the same run | 5.40 (sample 8), 6 of 10 over, missed | 2 |
+| dc_ramp (mV) | fs_hot_rlow | the same run | 4.83 (sample 8), 4 of 10 over, missed | 2 |
+
+The gain range under mismatch, the 1 kHz gain at the top of the span less the bottom by .ac (gain_band), over the
+same 10 fixed-seed samples at each corner. The five CI corners come from the row gain_range_mc of `signoff run
+signoff/rajvga.toml`, and the crossings from `signoff sim benches/crossings/crossings.toml gain_band --corner
+ss_hot,ff_lowv_hot,ff_cold,sf_cold,fs_hot_rlow --samples 10`.
+
+| corner | mean (dB) | sigma (dB) | worst of 10 (dB) |
+|---|---|---|---|
+| tt | 24.53 | 0.84 | 23.24 (sample 4) |
+| ss_cold | 23.18 | 0.87 | 21.85 (sample 4) |
+| ff_hot | 26.17 | 0.81 | 25.01 (sample 4) |
+| ss_cold_rlow | 28.05 | 1.02 | 26.70 (sample 4) |
+| ff_hot_rhigh | 21.17 | 0.67 | 20.13 (sample 4) |
+| ss_hot | 22.46 | 0.76 | 21.49 (sample 4) |
+| ff_lowv_hot | 23.53 | 0.75 | 22.41 (sample 4) |
+| ff_cold | 24.02 | 0.87 | 22.69 (sample 4) |
+| sf_cold | 25.21 | 0.92 | 23.81 (sample 4) |
+| fs_hot_rlow | 26.61 | 0.84 | 25.45 (sample 4) |
+
+The spread is the converter's: at the bottom of the span I_exp is a small difference of two sums, and the
+window's half-width follows 1/R of res_high_po, so ff_hot_rhigh has both the narrowest window and the least
+margin. The note on the converter law traces it by block.
 
 What is not built yet, and every unmet item, stands in `signoff/pending`, which the test command prints.
 
@@ -403,10 +425,12 @@ The production test program is `python3 -m testprog FILE --ic 1.0`, and the guid
 describes it. The datasheet is `doc/datasheet.md`.
 
 `make test` fails on SIGNOFF FAIL or ERROR, on a failed test and when pytest collects nothing. On 8 cores,
-`.ci/run` on a clean clone with an empty HOME took 29 min of wall time: `signoff run signoff/rajvga.toml` 28 min
-(21.6 min for the rows, 7.2 min for the three faults), `signoff run signoff/rajvga_core.toml` under 1 min, and the
-247 tests 7 s. Its verdict is SIGNOFF OPEN, with servo_startup_mc and gain_lin_rlow_mc in `signoff/pending`. The
-figures of that run are those of the results table above to the printed digit.
+`.ci/run` on a clean clone of 252df6b with an empty HOME (`git clone`, then `HOME=$(mktemp -d) /usr/bin/time -v
+bash .ci/run`, with nothing else running) took 9 min 39 s of wall time and 4,427 s of CPU (4,286 s user, 141 s
+system): `signoff run signoff/rajvga.toml` 9 min (545 s for the rows, 16 s for the three faults), `signoff run
+signoff/rajvga_core.toml` under 1 min, and the 252 tests 7 s. On 2 cores the same CPU is about 37 min. Its
+verdicts are SIGNOFF OPEN for rajvga, with servo_startup_mc, dc_step_mc and dc_ramp_mc in `signoff/pending`, and
+SIGNOFF PASS for rajvga_core. The figures of that run are those of the results table above to the printed digit.
 
 ## Layout of the project
 

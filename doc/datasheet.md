@@ -39,7 +39,7 @@ estimated wire loads. The corners are these.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 | inp, inn | input | Differential audio input to gate pairs. Common mode 0.55 to 1.0 V. The benches drive it from 1 kOhm a side |
-| outp, outn | output | Differential output from 640 kOhm loads through the test mux. Drive a capacitive load only, 1 pF a side in the benches. Common mode over the span: 0.90 to 0.94 V (tt), 0.82 to 0.87 V (ss_cold), 0.98 to 1.01 V (ff_hot), 0.82 to 0.89 V (ss_cold_rlow), 0.97 to 0.98 V (ff_hot_rhigh). The differential output DC is the servos' offset, -1.15 to +0.79 mV over 10 mismatch samples at tt |
+| outp, outn | output | Differential output from 640 kOhm loads through the test mux. Drive a capacitive load only, 1 pF a side in the benches. Common mode over the span: 0.91 to 0.95 V (tt), 0.82 to 0.87 V (ss_cold), 0.99 to 1.03 V (ff_hot), 0.82 to 0.89 V (ss_cold_rlow), 0.99 to 1.01 V (ff_hot_rhigh). The differential output DC is the servos' offset, -0.65 to +1.64 mV over 10 mismatch samples at tt |
 | vc | input | Control voltage, anywhere from 0 V to vdd. The span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA. The benches drive it from 10 kOhm |
 | vcref | input | Control reference, 0.25 V, from 10 kOhm in the benches |
 | ibias | current input | 1.0 uA into the pin from the chip's reference. It sets G and every bias current |
@@ -49,8 +49,8 @@ estimated wire loads. The corners are these.
 
 The output common mode comes from `signoff sim signoff/rajvga.toml dc_span --corner C --samples 0`, a DC sweep of
 vc over the span with a quiet input. The input common mode range is held by the rows gain_cm and thd_cm (below).
-rajvga's own output common mode lies inside it at every corner but ff_hot, where it reaches 1.01 V, 10 mV above
-the range the rows run.
+rajvga's own output common mode lies inside it at every corner but ff_hot and ff_hot_rhigh, where it reaches 1.03
+and 1.01 V at the top of the span, up to 33 mV above the range the rows run.
 
 ## Electrical characteristics
 
@@ -92,7 +92,7 @@ The project holds its own rows beside them, from the same run.
 | rail_monotonic | largest fall of the gain as vc rises from 0 V to vdd | at most 0.05 dB | 4.1e-6 dB | ff_hot |
 | thd_bottom | bottom of the span, 200 mVpp out | at most -40 dB | -43.1 dB | ss_cold_rlow |
 | thd_middle | middle of the span, 200 mVpp out | at most -40 dB | -70.2 dB | ss_cold_rlow |
-| thd_mc_rlow | thd, worst of 10 samples at ss_cold_rlow | at most -40 dB | -72.2 dB | ss_cold_rlow |
+| thd_mc_rlow | thd, worst of 10 samples at ss_cold_rlow | at most -40 dB | -72.0 dB | ss_cold_rlow |
 | powerup_normal, powerup_test | mirror and pad loops' distance from their operating point 1 ms after a 10 us supply ramp | at most 1 mV | 0.113 mV | ff_hot_rhigh |
 | testprog_slope | test program's slope on the pad against the fit on I_exp | at most 6.9% | 0.016% | ff_hot_rhigh |
 | testprog_intercept | the same for the intercept | at most 3.1% | 0.056% | ff_hot |
@@ -104,11 +104,11 @@ The project holds its own rows beside them, from the same run.
 | gain_vdd_sens | gain swing for 10 mV of vdd ripple at 100 Hz and 10 kHz, top of the span | at most 0.05 dB | 0.044 dB | tt |
 | gain_lin_rlow_mc | gain_lin, worst of 10 samples at ss_cold_rlow | at most 1.2 dB | 1.18 dB | ss_cold_rlow |
 | noise_margin | noise, at every corner | at most 25 uVrms | 24.1 uVrms | ff_hot_rhigh |
-| dc_span_mc | differential output DC over the span, quiet input, worst of 10 samples | at most 5 mV | 0.075 mV | tt |
+| dc_span_mc | differential output DC over the span, quiet input, worst of 10 samples | at most 5 mV | 0.063 mV | tt |
 | lf_droop | gain at 100 Hz against 1 kHz, bottom, middle and top of the span | at most 0.5 dB | 0.17 dB | ff_hot |
 | servo_startup_mc | time from a 10 us supply ramp until the output DC is within 5 mV of final, worst of 10 samples | at most 200 ms | 205 ms, missed | tt |
-| dc_step_mc | output DC step after a full-span vc step in 1 us, up and down, quiet input, worst of 10 samples | at most 5 mV | 8.97 mV, missed | tt |
-| dc_ramp_mc | the same over a 20 ms ramp | at most 2 mV | 4.40 mV, missed | tt |
+| dc_step_mc | output DC step after a full-span vc step in 1 us, up and down, quiet input, worst of 10 samples | at most 5 mV | 8.98 mV, missed | tt |
+| dc_ramp_mc | the same over a 20 ms ramp | at most 2 mV | 4.42 mV, missed | tt |
 | servo_atten | gain at 1 kHz over the gain at 0.01 Hz, bottom of the span | at least 20 dB | 56.7 dB | ss_cold_rlow |
 | thd_100 | THD at 100 Hz, 200 mVpp out, top of the span | at most -55 dB | -56.1 dB | ss_cold_rlow |
 | gain_range_mc | gain_range, worst of 10 samples at each of the five corners | at least 20 dB | 20.13 dB | ff_hot_rhigh |
@@ -146,11 +146,11 @@ points from vc = 0 V to vdd.
 
 | vc - vcref (V) | -0.25 (vc = 0 V) | -0.196 | +0.002 | +0.20 | +0.29 | +0.47 | +1.55 (vc = vdd) |
 |---|---|---|---|---|---|---|---|
-| transistors (dB) | 4.03 | 5.86 | 18.61 | 29.43 | 33.16 | 33.90 | 34.73 |
-| model (dB) | beyond its limits | 5.88 | 18.60 | 29.47 | 33.36 | beyond its limits | beyond its limits |
+| transistors (dB) | 3.81 | 5.69 | 18.84 | 30.23 | 34.22 | 35.02 | 35.91 |
+| model (dB) | beyond its limits | 5.71 | 18.83 | 30.26 | 34.40 | beyond its limits | beyond its limits |
 
 The row rail_monotonic holds the gain's largest fall as vc rises over the rail at both values of I_C, at most
-4.0e-6 dB over the five corners (gain_rail, `signoff run signoff/rajvga.toml`).
+4.1e-6 dB over the five corners (gain_rail, `signoff run signoff/rajvga.toml`).
 
 ## Largest clean output
 
@@ -160,20 +160,20 @@ output from 50 mVpp to 2 Vpp (the tt runs by `make plots`), on the final circuit
 
 | corner | bottom (Vpp) | middle (Vpp) | top (Vpp) |
 |---|---|---|---|
-| tt | 0.39 | 1.01 | 1.30 |
-| ss_cold | 0.43 | 0.84 | 0.95 |
-| ff_hot | 0.32 | 0.94 | 1.56 |
-| ss_cold_rlow | 0.24 | 0.80 | 1.34 |
-| ff_hot_rhigh | 0.51 | 1.00 | 1.12 |
+| tt | 0.38 | 1.03 | 1.38 |
+| ss_cold | 0.42 | 0.86 | 1.00 |
+| ff_hot | 0.30 | 0.91 | 1.65 |
+| ss_cold_rlow | 0.23 | 0.80 | 1.35 |
+| ff_hot_rhigh | 0.47 | 1.02 | 1.28 |
 
 The clean level falls toward the bottom of the span because the cells' tails are smallest there. It stays above
-the AGC's regulated 200 mVpp at every corner, by 0.04 Vpp at the least (ss_cold_rlow, bottom of the span).
+the AGC's regulated 200 mVpp at every corner, by 0.03 Vpp at the least (ss_cold_rlow, bottom of the span).
 
 ## THD
 
 At the top of the span and 200 mVpp out, THD is -80.0 dB or better over the five corners (thd row, `signoff run
 signoff/rajvga.toml`). At the bottom and middle of the span it is -43.1 and -70.2 dB or better (thd_bottom and
-thd_middle, worst at ss_cold_rlow). At the crossings it is -54.6 dB or better at the top (ss_hot), and -50.6 dB in
+thd_middle, worst at ss_cold_rlow). At the crossings it is -57.3 dB or better at the top (ss_hot), and -50.9 dB in
 the worst of 10 mismatch samples there (`signoff sim benches/crossings/crossings.toml thd --corner ss_hot --samples
 10`).
 
@@ -191,12 +191,12 @@ on the final circuit (by `make plots`) are these.
 
 | corner | 100 Hz (nV/rtHz) | 1 kHz (nV/rtHz) | 10 kHz (nV/rtHz) | 100 Hz to 10 kHz (uVrms) |
 |---|---|---|---|---|
-| tt | 296.8 | 201.1 | 187.1 | 19.17 |
-| ss_cold | 315.3 | 206.2 | 189.9 | 19.54 |
-| ff_hot_rhigh | 360.6 | 255.3 | 240.7 | 24.52 |
+| tt | 291.6 | 197.9 | 184.1 | 18.86 |
+| ss_cold | 309.4 | 202.8 | 186.7 | 19.21 |
+| ff_hot_rhigh | 353.7 | 250.8 | 236.5 | 24.09 |
 
-gain1 sets most of it. The model gives gain1 176.8 nV/rtHz white with a flicker corner at 158 Hz, and
-gain2 468.5 nV/rtHz with its corner at 167 Hz, referred to its own input (`make model-noise`, tt).
+gain1 sets most of it. The model gives gain1 175.0 nV/rtHz white with a flicker corner at 158 Hz, and
+gain2 471.7 nV/rtHz with its corner at 165 Hz, referred to its own input (`make model-noise`, tt).
 
 ![Input noise density](plots/noise_density.png)
 
@@ -207,11 +207,11 @@ The plot comes from `make plots`, which runs noise_density at tt, ss_cold and ff
 
 | corner | vdd | supply current, bottom of the span (uA) | supply current, top (uA) | power at the top (uW) |
 |---|---|---|---|---|
-| tt | 1.80 V | 28.5 | 33.9 | 61.1 |
-| ss_cold | 1.62 V | 27.8 | 32.9 | 53.3 |
-| ff_hot | 1.98 V | 29.2 | 35.1 | 69.5 |
-| ss_cold_rlow | 1.62 V | 27.8 | 34.3 | 55.5 |
-| ff_hot_rhigh | 1.98 V | 29.1 | 33.8 | 67.0 |
+| tt | 1.80 V | 28.4 | 33.8 | 60.9 |
+| ss_cold | 1.62 V | 27.8 | 32.8 | 53.1 |
+| ff_hot | 1.98 V | 29.1 | 35.0 | 69.3 |
+| ss_cold_rlow | 1.62 V | 27.8 | 34.1 | 55.3 |
+| ff_hot_rhigh | 1.98 V | 29.1 | 33.7 | 66.8 |
 
 The power column is the row power_rail of `signoff run signoff/rajvga.toml` (the specification's power row binds
 tt alone), and the currents come from `signoff sim signoff/rajvga.toml supply_budget --corner C --samples 0`, which
@@ -220,15 +220,15 @@ draws from vdd. The powerup rows of the same run give an idle supply current of 
 or high.
 
 At tt, the top of the span draws 4.6 uA in rajvga_bias, 4.5 in rajvga_vi, 9.2 in rajvga_expmir (2G twice, I_exp
-and the two 1 uA followers), 5.6 in rajvga_gain1 (its 2.4 uA input tail, servo1's correction and 4 I_exp), 5.1 in
+and the two 1 uA followers), 5.6 in rajvga_gain1 (its 2.4 uA input tail, servo1's correction and 4 I_exp), 5.0 in
 rajvga_gain2, 0.9 in rajvga_load's common-mode divider, 1.1 and 1.0 in the two DC servos and 2.0 in the two pins. The README gives every branch.
 
 ## Input common mode
 
-The gain at the bottom, middle and top of the span stays within 0.41 dB of its value at 0.75 V for an input
+The gain at the bottom, middle and top of the span stays within 0.33 dB of its value at 0.75 V for an input
 common mode of 0.55 V and of 1.0 V at the five corners (row gain_cm, worst at ss_cold and 0.55 V), and THD at the
-top of the span stays at -69.0 dB or lower (row thd_cm), from `signoff run signoff/rajvga.toml`. At the
-crossings the gain stays within 0.25 dB (`signoff sim benches/crossings/crossings.toml gain_cm --corner C
+top of the span stays at -79.7 dB or lower (row thd_cm), from `signoff run signoff/rajvga.toml`. At the
+crossings the gain stays within 0.22 dB (`signoff sim benches/crossings/crossings.toml gain_cm --corner C
 --samples 0`). gain1's input pair and diodes are lvt devices, so the pair keeps about 0.3 V of VDS at 1.0 V of
 input common mode at ss_cold and 1.62 V.
 
@@ -241,11 +241,11 @@ chain is a high-pass whose corner follows the gain: 1.3 to 1.6 Hz at the bottom 
 the top over the five corners, with up to 0.90 dB of peaking near 10 Hz. From `signoff run signoff/rajvga.toml`,
 10 mismatch samples at tt:
 
-- A full-span step of vc in 1 us moves the differential output DC by up to 8.97 mV (dc_step_mc), and a 20 ms
-  ramp by up to 4.40 mV (dc_ramp_mc); three of the 10 samples miss each row's 5 and 2 mV, and `signoff/pending`
-  lists both. The settled output DC moves by at most 0.075 mV over the span (dc_span_mc).
-- The output DC is -0.68 to +1.65 mV over the samples. Referred to the input by the gain at tt, the untrimmed
-  offset is at most 0.88 mV at the bottom of the span and 0.05 mV at the top.
+- A full-span step of vc in 1 us moves the differential output DC by up to 8.98 mV (dc_step_mc), and a 20 ms
+  ramp by up to 4.42 mV (dc_ramp_mc); three of the 10 samples miss each row's 5 and 2 mV, and `signoff/pending`
+  lists both. The settled output DC moves by at most 0.063 mV over the span (dc_span_mc).
+- The output DC is -0.65 to +1.64 mV over the samples. Referred to the input by the gain at tt, the untrimmed
+  offset is at most 0.87 mV at the bottom of the span and 0.05 mV at the top.
 - The gain at 100 Hz stays within 0.17 dB of the gain at 1 kHz at the bottom, middle and top of the span
   (lf_droop), and a 100 Hz tone at 200 mVpp keeps its THD at -56.1 dB or lower at the top (thd_100; -54.2 dB at
   tt for 400 mVpp).
@@ -254,12 +254,12 @@ the top over the five corners, with up to 0.90 dB of peaking near 10 Hz. From `s
 
 ## Supply rejection
 
-From 1 V on vdd, the differential output referred to the input is -62.8 dB or lower from 100 Hz to 10 kHz at the
+From 1 V on vdd, the differential output referred to the input is -62.3 dB or lower from 100 Hz to 10 kHz at the
 top of the span, worst of 10 mismatch samples at tt (supply_rej_mc). 10 mV of ripple at 100 Hz or 10 kHz moves
-the gain by at most 0.048 dB pp at the top of the span over the five corners (gain_vdd_sens). Both come from
-`signoff run signoff/rajvga.toml`. Lower in the span the gain moves more: 0.114 dB pp at the bottom and 0.068 dB
+the gain by at most 0.044 dB pp at the top of the span over the five corners (gain_vdd_sens). Both come from
+`signoff run signoff/rajvga.toml`. Lower in the span the gain moves more: 0.110 dB pp at the bottom and 0.064 dB
 at the middle at tt (`signoff sim signoff/rajvga.toml vdd_ripple --corner tt --samples 0 --at
-vcpoint=-0.2,0`), and at the top 0.073 dB at ss_hot and 0.057 dB at ff_lowv_hot (crossings). The swing
+vcpoint=-0.2,0`), and at the top 0.084 dB at ss_hot and 0.058 dB at ff_lowv_hot (crossings). The swing
 scales with the ripple, so 4 mV of ripple keeps it under 0.05 dB at the bottom of the span at tt.
 
 ## Settling
@@ -273,10 +273,10 @@ servo takes a DC input out of the output.
 
 | corner | step up (us) | step down (us) |
 |---|---|---|
-| tt | 18.2 | 36.6 |
-| ss_cold | 18.6 | 37.7 |
+| tt | 20.2 | 38.1 |
+| ss_cold | 20.8 | 39.6 |
 
-The step down, toward low gain, takes about twice as long as the step up, and neither moves by more than 1.1 us
+The step down, toward low gain, takes about twice as long as the step up, and neither moves by more than 1.5 us
 between the two corners. The DC servos are far slower (their corners are 1.3 to 6.1 Hz), so they play no part in these
 times.
 
@@ -313,23 +313,23 @@ quadratic in 20 log10(I_exp/I_0). The noise of each cell is white with a flicker
 pair has its own large-signal law for the clean output level. Every parameter is fitted to simulations of the
 blocks at the same corner, never to the whole chain's gain. The model bench (`signoff sim signoff/rajvga.toml
 model --corner C --samples 0`) then compares the model with the transistor chain's AC gain at 21 points over the
-span.
+span. The table comes from the model rows of `signoff run signoff/rajvga.toml`.
 
 | corner | model_err (dB) | model_range (dB) | chain range (dB) | Gm (uS) |
 |---|---|---|---|---|
-| tt | 0.037 | 23.79 | 23.78 | 3.52 |
-| ss_cold | 0.014 | 22.55 | 22.57 | 3.26 |
-| ff_hot | 0.035 | 25.42 | 25.38 | 3.84 |
-| ss_cold_rlow | 0.033 | 27.68 | 27.62 | 4.18 |
-| ff_hot_rhigh | 0.022 | 20.30 | 20.29 | 2.99 |
+| tt | 0.035 | 24.75 | 24.75 | 3.52 |
+| ss_cold | 0.017 | 23.37 | 23.39 | 3.26 |
+| ff_hot | 0.032 | 26.46 | 26.44 | 3.84 |
+| ss_cold_rlow | 0.030 | 28.50 | 28.45 | 4.18 |
+| ff_hot_rhigh | 0.020 | 21.34 | 21.33 | 2.99 |
 
 The model is valid between the control limits (vc - vcref from -0.232 to +0.29 V at tt), where it is within
-0.14 dB of the transistors over the whole rail record. Beyond the limits the transistor gain flattens and the
+0.18 dB of the transistors over the whole rail record. Beyond the limits the transistor gain flattens and the
 model's does not, and the rail record marks those points invalid. Its THD and clean-level law is valid up to the
 clean level. It holds only the input pairs' law, so at tt it gives 0.35, 1.03 and 2.12 Vpp at the bottom, middle
-and top, against 0.39, 1.01 and 1.30 Vpp from transistors (thd_level at tt, by `make plots`), and misses whatever else limits the swing at the top
+and top, against 0.38, 1.03 and 1.38 Vpp from transistors (thd_level at tt, by `make plots`), and misses whatever else limits the swing at the top
 (`make model-clean`; its DC transfers of the cells are taken with their servos' sense inputs tied together, so that the
-servos do not take the DC away). Its noise at the top of the span is 19.18 uVrms against 19.17 uVrms from the
+servos do not take the DC away). Its noise at the top of the span is 18.88 uVrms against 18.86 uVrms from the
 chain's .noise at tt (`make model-noise`). The model leaves out the DC servos, whose high-pass lies at or below 6.1 Hz,
 outside the band it is used in.
 
@@ -344,28 +344,34 @@ from `doc/plots/core_layout.py`.
 ## What is not covered
 
 - Only rajvga_core is drawn. The other blocks are schematics with estimated wire loads, so the area of the whole
-  IP is not known (the devices alone hold 58,271 um2 of gate, 4,282 um2 of resistor and 108,000 um2 of MIM), and
-  no figure comes from a fully extracted layout. The core's extraction holds capacitance only.
-- The servos' start-up after a supply ramp takes up to 232 ms under mismatch, against the 200 ms that
-  servo_startup_mc asks, and gain_lin under mismatch at ss_cold_rlow reaches 1.22 dB (gain_lin_rlow_mc, 1.2 dB).
-- servo2 keeps only 28 to 31 mV above VDSAT at two crossings (fs_hot_rlow and sf_cold).
-- Under mismatch the gain range at ff_hot_rhigh falls to 19.09 dB, and 5 of 10 samples lie under 20 dB (a review
-  deck; design review R36). The rows hold the range at the nominal corners only.
+  IP is not known (the devices alone hold 59,439 um2 of gate, 4,282 um2 of resistor and 108,000 um2 of MIM), and no figure comes from a fully extracted layout. The
+  core's extraction holds capacitance only.
+- The servos' start-up after a supply ramp takes up to 205 ms under mismatch, against the 200 ms that
+  servo_startup_mc asks.
+- A full-span step of vc moves the output DC by up to 8.98 mV under mismatch at tt (dc_step_mc, 5 mV) and a 20 ms
+  ramp by up to 4.42 mV (dc_ramp_mc, 2 mV), and by up to 12.4 and 5.40 mV at the crossings. The servos' own
+  offsets set it; the rows held on the mismatch draw of the earlier device list only (note on the DC servos).
+- servo2 keeps only 22 to 28 mV above VDSAT at two crossings (sf_cold and fs_hot_rlow), and at 400 mVpp out the
+  cascodes of gain1's sinks and gain2's sources run short of headroom at the bottom of the span at the hot
+  crossings (design review R46 and R47).
+- Under mismatch the gain range holds 20 dB in every sample at the five CI corners and the five crossings, but
+  the aim of 21 dB is missed at ff_hot_rhigh (20.13 dB, gain_range_mc).
 - After the supply has been off for 100 ms, the output DC swings by up to 17.4 mV at the top of the span and is
-  back within 5 mV after 75 to 90 ms (a review deck, 5 samples at tt; design review R37); the gain is back within
+  back within 5 mV after 75 to 90 ms (review decks at tt; design review R37 and S6); the gain is back within
   0.5 dB in 0.85 ms.
-- A 50 Hz tone at the top of the span gives -52.1 to -55.6 dB of THD at 200 mVpp out over five corners, the
-  servos' second harmonic (design review R34), and the bottom of the span at 400 mVpp out reaches -39.8 dB at tt.
-- 10 mV of supply ripple moves the gain by more than 0.05 dB below the top of the span (0.117 dB at the bottom at
-  tt) and at the top at two crossings (0.095 dB at ss_hot, 0.066 dB at ff_lowv_hot).
+- A 50 Hz tone at the top of the span gave -52.1 to -55.6 dB of THD at 200 mVpp out over five corners on the cells
+  before their cascodes, the servos' second harmonic (design review R34), and the bottom of the span at 400 mVpp
+  out reaches -39.8 dB at tt and -38.7 dB at ff_lowv_hot.
+- 10 mV of supply ripple moves the gain by more than 0.05 dB below the top of the span (0.110 dB at the
+  bottom at tt) and at the top at two crossings (0.084 dB at ss_hot, 0.058 dB at ff_lowv_hot).
 - The converter's aim of 5% and 11.5 dB at every corner is missed by a little (5.27% and 11.18 dB), inside the
   specification's limits.
-- The output common mode reaches 1.01 V at ff_hot, 10 mV above the input range that the rows run.
-- Input impedance, CMRR, slew rate and ESD were not simulated. The bandwidth comes from a review deck only: -3 dB
-  at 33 to 55 kHz over the ten corners, and the gain at 10 kHz within 0.17 to 0.36 dB of 1 kHz (design review S5).
-  The output was only run into 1 pF a side. Recovery from overload was run by review decks at tt only (S4, S5),
-  and the saturation survey of the earlier review was not rerun on this design.
+- The output common mode reaches 1.03 V at ff_hot, 33 mV above the input range that the rows run.
+- Input impedance, CMRR, slew rate and ESD were not simulated. The gain at 10 kHz stays within 0.39 dB of 1 kHz at
+  the five corners (audio_band) and within 0.46 dB in 10 mismatch samples at the crossings; the -3 dB bandwidth
+  was last read by a review deck before the cascodes (33 to 55 kHz, design review S5). The output was only run
+  into 1 pF a side. Recovery from overload was run by review decks at tt only (S4, S5).
 - The model does not cover the gain beyond the control limits, distortion above the clean level, or the DC
   servos' high-pass at or below 6.1 Hz.
 
-`signoff/pending` lists the second to the eighth of these with their reasons.
+`signoff/pending` lists the second to the tenth of these with their reasons.

@@ -159,14 +159,14 @@ the headroom and the start-up. The cells stay as built.
 
 The cascodes that cut the gain cells' loss of range (note on the Gilbert cells) added 34 devices to gain1 and
 gain2, and every later device's mismatch draw moved with them, because the draw follows the netlist. On the new
-draw dc_step_mc gives 1.26 to 8.97 mV at tt (3 of 10 samples over 5 mV) and dc_ramp_mc 0.70 to 4.40 mV (3 over
+draw dc_step_mc gives 1.20 to 8.98 mV at tt (3 of 10 samples over 5 mV) and dc_ramp_mc 0.69 to 4.42 mV (3 over
 2 mV), from `signoff run signoff/rajvga.toml`. The earlier gain cells with 34 inert devices in their place, all
 terminals on a rail, give 1.03 to 8.23 mV and 0.53 to 4.19 mV with the same three samples outside (`signoff sim
 signoff/rajvga.toml dc_step --corner tt --samples 10` on a copy). The rows held at 3.21 and 1.79 mV on one draw,
 not on the design's spread.
 
 Kept in one block at a time (a local `mismatch_factor = 0` in every other subcircuit, rerun outside the benches
-on the run folders of sample 8), sample 8 steps by 3.53 mV from servo1, 4.08 mV from servo2, 7.41 mV from both,
+on the run folders of sample 8, with gain2's sources still at W=10), sample 8 steps by 3.53 mV from servo1, 4.08 mV from servo2, 7.41 mV from both,
 2.28 mV from gain1 and 0.43 mV from gain2. A second trace that keeps only some devices of servo1 (which moves its
 draw again) gives 4.39 mV from the whole servo, 4.08 mV from its sense pair and 0.55 mV from its mirror. The step
 is the servos' own offsets times the gain's move over the span, (k - 1)(V2 + A2 V1), and servo1's offset weighs A2

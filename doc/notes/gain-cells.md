@@ -133,7 +133,7 @@ denser, longer diodes keep at least 4.39 U_T at every corner. Their slope then s
 pair's, which costs about 1 dB of HD3 at the bottom of the span at ss_cold_rlow: thd_bottom there is -43.4 dB,
 within the row's -40 dB but short of the -45 dB asked of the margin at all ten corners, which `signoff/pending`
 lists. The wider output pair holds the gain range, which follows the output pair's gm/ID from the bottom to the
-top of the span. gain1 now holds 13,011 um2 of gate.
+top of the span. gain1 then held 13,011 um2 of gate (14,088 with the sinks' cascodes of "Loss of range in the cells").
 
 With the denser diodes and the stacked sinks, gain_lin_rlow_mc (10 mismatch samples at ss_cold_rlow) rose from
 1.16 to 1.22 dB, sample 6, against 1.2 dB; gain_lin at ss_cold_rlow itself went from 0.96 to 1.07 dB. These were
