@@ -326,7 +326,7 @@ span. The table comes from the model rows of `signoff run signoff/rajvga.toml`.
 The model is valid between the control limits (vc - vcref from -0.232 to +0.29 V at tt), where it is within
 0.18 dB of the transistors over the whole rail record. Beyond the limits the transistor gain flattens and the
 model's does not, and the rail record marks those points invalid. Its THD and clean-level law is valid up to the
-clean level. It holds only the input pairs' law, so at tt it gives 0.35, 1.03 and 2.12 Vpp at the bottom, middle
+clean level. It holds only the input pairs' law, so at tt it gives 0.33, 1.04 and 2.20 Vpp at the bottom, middle
 and top, against 0.38, 1.03 and 1.38 Vpp from transistors (thd_level at tt, by `make plots`), and misses whatever else limits the swing at the top
 (`make model-clean`; its DC transfers of the cells are taken with their servos' sense inputs tied together, so that the
 servos do not take the DC away). Its noise at the top of the span is 18.88 uVrms against 18.86 uVrms from the
