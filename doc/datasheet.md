@@ -374,4 +374,4 @@ from `doc/plots/core_layout.py`.
 - The model does not cover the gain beyond the control limits, distortion above the clean level, or the DC
   servos' high-pass at or below 6.1 Hz.
 
-`signoff/pending` lists the second to the tenth of these with their reasons.
+`signoff/pending` lists the second to the ninth of these with their reasons.
