@@ -123,8 +123,8 @@ All figures come from `signoff run signoff/rajvga.toml` on the final circuit. ra
 extracted layout (capacitance only) in every bench, and the other blocks from their schematics. Corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high), ff_hot (ff, 1.98 V, 70 C, res and cap low), and the
 two resistor crossings ss_cold_rlow (ss, 1.62 V, 0 C, res and cap low) and ff_hot_rhigh (ff, 1.98 V, 70 C, res
-and cap high). The mismatch rows are 10 fixed-seed samples at tt, and thd_mc_rlow and gain_lin_rlow_mc 10 samples
-at ss_cold_rlow.
+and cap high). The mismatch rows are 10 fixed-seed samples at tt, thd_mc_rlow and gain_lin_rlow_mc 10 samples
+at ss_cold_rlow, and gain_range_mc 10 samples at each of the five corners.
 
 | row | limit | tt | ss_cold | ff_hot | ss_cold_rlow | ff_hot_rhigh | status |
 |---|---|---|---|---|---|---|---|
@@ -197,7 +197,9 @@ top of the span; servo_startup_mc the time from a 10 us supply ramp until the ou
 final value, at the bottom and top of the span. dc_step_mc and dc_ramp_mc are the largest move of the differential
 output DC, with a quiet input, after vc crosses the whole span and back in 1 us and in 20 ms. servo_atten is the
 chain's gain at 1 kHz over its gain at 0.01 Hz at the bottom of the span, where the servos' loops are weakest, and
-thd_100 the THD of a 100 Hz tone at 200 mVpp out at the top of the span, where they reach furthest into the band.
+thd_100 the THD of a 100 Hz tone at 200 mVpp out at the top of the span, where they reach furthest into the band. gain_range_mc is
+the 1 kHz gain at the top of the span less the bottom, by .ac (gain_band), in each of 10 samples at every corner,
+and audio_band the largest difference between the gain at 10 kHz and at 1 kHz at the bottom, middle and top.
 
 The absolute gain moves with the resistor corner and, through the input pairs' gm, a little with temperature.
 From chain_tran in the same run, it is 5.5, 18.7 and 30.2 dB at the bottom, middle and top of the span at tt,
