@@ -352,7 +352,7 @@ powerup, gain_cm and vdd_ripple, and dc_span, dc_step with 10 samples (below).
 | gain_vdd_sens (dB) | 0.084 (missed) | 0.058 (missed) | 0.043 | 0.026 | 0.043 |
 
 The servos keep their loop gain at every crossing, and the THD at 100 Hz now holds thd_100's -55 dB at all five.
-`signoff/pending` lists servo2's headroom at sf_cold and fs_hot_rlow, and the gain's sensitivity to vdd.
+`signoff/pending` lists servo2's headroom at sf_cold and fs_hot_rlow (and at ss_cold_rlow, 25.0 mV), and the gain's sensitivity to vdd.
 
 ### Mismatch at the worst corners
 

@@ -351,7 +351,7 @@ from `doc/plots/core_layout.py`.
 - A full-span step of vc moves the output DC by up to 8.98 mV under mismatch at tt (dc_step_mc, 5 mV) and a 20 ms
   ramp by up to 4.42 mV (dc_ramp_mc, 2 mV), and by up to 12.4 and 5.40 mV at the crossings. The servos' own
   offsets set it; the rows held on the mismatch draw of the earlier device list only (note on the DC servos).
-- servo2 keeps only 22 to 28 mV above VDSAT at two crossings (sf_cold and fs_hot_rlow), and at 400 mVpp out the
+- servo2 keeps only 22 to 28 mV above VDSAT at sf_cold, ss_cold_rlow and fs_hot_rlow, and at 400 mVpp out the
   cascodes of gain1's sinks and gain2's sources run short of headroom at the bottom of the span at the hot
   crossings (design review R46 and R47).
 - Under mismatch the gain range holds 20 dB in every sample at the five CI corners and the five crossings, but
