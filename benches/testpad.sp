@@ -15,10 +15,7 @@ Vprobe_scd scd scd_core 0
 Xload vdd 0 outp_i outn_i senp senn rajvga_load
 Xtmux vdd 0 tm vgexp dexp outp_i outn_i outp outn tpad vcg vcg rajvga_tmux
 
-* quiet input at its common mode, 1 kOhm a side
-Vcm cm 0 0.75
-XRinp cm inp 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
-XRinn cm inn 0 sky130_fd_pr__res_high_po w=0.69 l=1.0
+* control, swept below
 Vvc vc_s 0 {vcref}
 
 * Every point of the sweep ends in gmin stepping, so direct Newton is cut short and skipped before it. The

@@ -10,7 +10,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 LEAVES = {"rajvga_bias", "rajvga_vi", "rajvga_core", "rajvga_expmir", "rajvga_gain1", "rajvga_gain2",
           "rajvga_load", "rajvga_tmux", "rajvga_servo1", "rajvga_servo2"}
 PROBED_BENCHES = ["conv_law.sp", "mirror_loop.sp", "testpad.sp", "ic_step.sp", "pad_loop.sp", "powerup.sp",
-                  "supply_budget.sp"]
+                  "supply_budget.sp", "gain_cells.sp"]
 # DC benches of the converter leave out the leaves that draw no DC current from vgexp
 CHAIN = {"xgain1", "xgain2", "xservo1", "xservo2"}
 LEFT_OUT = {"conv_law.sp": CHAIN, "testpad.sp": CHAIN}
