@@ -97,7 +97,7 @@ XCN5 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871
 XCN6 scn vgexp vdd vdd sky130_fd_pr__pfet_01v8 W=9.9 L=10 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
 
 * source cascodes, gates on the reference
-* lvt on the reference's gate line leaves the sources about 0.35 V of VSD. Uncascoded, the sources shunted the
+* lvt on the reference's gate line leaves the sources 0.4 to 0.6 V of VSD. Uncascoded, the sources shunted the
 * 640 kOhm loads with 15 MOhm at the top of the span and took 0.25 dB off the range.
 XSCP outp iref2 scp vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XSCN outn iref2 scn vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
