@@ -433,7 +433,9 @@ system): `signoff run signoff/rajvga.toml` 9 min (545 s for the rows, 16 s for t
 signoff/rajvga_core.toml` under 1 min, and the 252 tests 7 s. On 2 cores the same CPU is about 37 min. Its
 verdicts are SIGNOFF OPEN for rajvga, with servo_startup_mc, dc_step_mc and dc_ramp_mc in `signoff/pending`, and
 SIGNOFF PASS for rajvga_core. The figures of that run are those of the results table above to the printed digit.
-A second clean clone, of 266a656 (documents only since), gave the same figures in 8 min 54 s and 4,067 s of CPU.
+A second clean clone, of 266a656, gave the same figures in 8 min 54 s and 4,067 s of CPU, and a third, of 380d491
+(two unread input resistors dropped from conv_law and testpad, a wiring test more, so 253 tests), the same figures
+in 9 min 1 s and 4,121 s.
 
 ## Layout of the project
 
