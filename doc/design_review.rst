@@ -9,11 +9,12 @@ who had no part in the design, added R24 to R29 and the cases found sound in S2.
 R30 to R33 and the cases found sound in S3, and a review of the per-cell servos by a reviewer who had no part in
 them added R34, R35 and S4. A second such review of the same design, driving it as the AGC does, added R36 to
 R39 and S5. A review of the range under mismatch, the audio band and the CI's time added R40, R44 and R45, and a third
-review that drove the new cells as the AGC does added R46, R47 and S6. The runs of R1 to R12 are
-those of the first cut. Where a later row changed the design, it says so, and the current figures are in the rows
-R24 to R47, in S2 to S6 and in the README. Each row gives the failing case, its severity, the fix, and
-the test or run that covers it with what that run showed. Unless a row says otherwise, the figures come from the
-schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``signoff run signoff/rajvga.toml``.
+review that drove the new cells as the AGC does added R46, R47 and S6. R48 records a held input DC. The runs
+of R1 to R12 are those of the first cut. Where a later row changed the design, it says so, and the current
+figures are in the rows R24 to R48, in S2 to S6 and in the README. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it with what that run showed. Unless a row says otherwise,
+the figures come from the schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by
+``signoff run signoff/rajvga.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -512,3 +513,9 @@ schematic, by ``signoff sim signoff/rajvga.toml BENCH --corner CORNER`` or by ``
      - Review decks outside the project's benches, nominal, at tt unless stated; not run: ramps of vc, the 1 ms
        supply drop and the start-up, THD from 50 Hz to 10 kHz at 200 and 400 mVpp over the span, headroom at
        ff_cold, and any of these under mismatch.
+   * - R48
+     - At ss_cold, top of the span, an input DC held beyond the servos' range latches servo1 at its rail, output
+       saturated, after removal.
+     - outside the rows
+     - Datasheet and README: AC-couple the input.
+     - Review decks outside the project's benches.

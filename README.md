@@ -103,7 +103,7 @@ gain1, gain2 and rajvga_expmir keep their devices from here on, so their ports a
 | port | function |
 |---|---|
 | vdd, vss | 1.62 to 1.98 V rail |
-| inp, inn | Differential audio input, common mode 0.55 to 1.0 V, 1 kOhm source a side |
+| inp, inn | Differential audio input, common mode 0.55 to 1.0 V, 1 kOhm source a side. AC-couple the input, or keep its differential DC within what the DC servos remove |
 | outp, outn | Differential output, 1 pF a side. The common mode over the span is 0.91 to 0.95 V at tt, 0.82 to 0.87 V at ss_cold, 0.99 to 1.03 V at ff_hot, 0.82 to 0.89 V at ss_cold_rlow and 0.99 to 1.01 V at ff_hot_rhigh (`signoff sim signoff/rajvga.toml dc_span --corner C --samples 0`, schematic, extracted core) |
 | vc | Control voltage, anywhere from 0 V to vdd. The control span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA. Beyond the span the control current is limited near +-I_C, and the gain keeps moving in the same direction, more slowly |
 | vcref | Control reference, fixed at 0.25 V |

@@ -38,7 +38,7 @@ estimated wire loads. The corners are these.
 | pin | direction | function and level |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
-| inp, inn | input | Differential audio input to gate pairs. Common mode 0.55 to 1.0 V. The benches drive it from 1 kOhm a side |
+| inp, inn | input | Differential audio input to gate pairs. Common mode 0.55 to 1.0 V. AC-couple the input, or keep its differential DC within what the DC servos remove. The benches drive it from 1 kOhm a side |
 | outp, outn | output | Differential output from 640 kOhm loads through the test mux. Drive a capacitive load only, 1 pF a side in the benches. Common mode over the span: 0.91 to 0.95 V (tt), 0.82 to 0.87 V (ss_cold), 0.99 to 1.03 V (ff_hot), 0.82 to 0.89 V (ss_cold_rlow), 0.99 to 1.01 V (ff_hot_rhigh). The differential output DC is the servos' offset, -0.65 to +1.64 mV over 10 mismatch samples at tt |
 | vc | input | Control voltage, anywhere from 0 V to vdd. The span is vc - vcref from -0.20 to +0.20 V at I_C = 1.0 uA, and from -0.12 to +0.12 V at 0.6 uA. The benches drive it from 10 kOhm |
 | vcref | input | Control reference, 0.25 V, from 10 kOhm in the benches |
@@ -371,6 +371,9 @@ from `doc/plots/core_layout.py`.
   the five corners (audio_band) and within 0.46 dB in 10 mismatch samples at the crossings; the -3 dB bandwidth
   was last read by a review deck before the cascodes (33 to 55 kHz, design review S5). The output was only run
   into 1 pF a side. Recovery from overload was run by review decks at tt only (S4, S5).
+- A differential DC held at the input beyond what the servos remove drives the output to a rail. At ss_cold servo1
+  then stays at its rail with the output saturated after the DC is removed, until vc is brought down to the middle
+  of the span or the supply is cycled.
 - The model does not cover the gain beyond the control limits, distortion above the clean level, or the DC
   servos' high-pass at or below 6.1 Hz.
 
