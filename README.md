@@ -430,12 +430,16 @@ describes it. The datasheet is `doc/datasheet.md`.
 `.ci/run` on a clean clone of 252df6b with an empty HOME (`git clone`, then `HOME=$(mktemp -d) /usr/bin/time -v
 bash .ci/run`, with nothing else running) took 9 min 39 s of wall time and 4,427 s of CPU (4,286 s user, 141 s
 system): `signoff run signoff/rajvga.toml` 9 min (545 s for the rows, 16 s for the three faults), `signoff run
-signoff/rajvga_core.toml` under 1 min, and the 252 tests 7 s. On 2 cores the same CPU is about 37 min. Its
-verdicts are SIGNOFF OPEN for rajvga, with servo_startup_mc, dc_step_mc and dc_ramp_mc in `signoff/pending`, and
-SIGNOFF PASS for rajvga_core. The figures of that run are those of the results table above to the printed digit.
-A second clean clone, of 266a656, gave the same figures in 8 min 54 s and 4,067 s of CPU, and a third, of 380d491
-(two unread input resistors dropped from conv_law and testpad, a wiring test more, so 253 tests), the same figures
-in 9 min 1 s and 4,121 s.
+signoff/rajvga_core.toml` under 1 min, and the 252 tests 7 s. On 2 cores the same CPU is about 37 min. Its verdicts
+are SIGNOFF OPEN for rajvga, with servo_startup_mc, dc_step_mc and dc_ramp_mc in `signoff/pending`, and SIGNOFF
+PASS for rajvga_core. The figures of that run are those of the results table above to the printed digit. A second
+clean clone, of 266a656, gave the same figures in 8 min 54 s and 4,067 s of CPU, and a third, of 380d491 (two
+unread input resistors dropped from conv_law and testpad, a wiring test more, so 253 tests), the same figures in 9
+min 1 s and 4,121 s. Two clean clones of 3f0fc73 (documents only since 380d491), run the same way on a second
+machine of the same kind with 8 cores, gave the results table's figures (142 numeric corner cells compared, and
+`values.csv` identical between the two) in 14 min 5 s and 13 min 57 s of wall time and 6,474 s and 6,448 s of CPU,
+which is over the 6,000 s budget: their rows took 807 and 804 s against 545 s, about 1.47 times as long on the same
+decks, so that machine runs them slower, and on 2 cores that CPU is about 54 min.
 
 ## Layout of the project
 
